@@ -1,0 +1,1 @@
+package ifneeded vulpes_layout 1.0 [list source [file join $dir layout.tcl]]
