@@ -7,7 +7,10 @@ set src  [file normalize $env(VS_SRC)]
 cd $env(VS_OUT)
 if {[catch {source $src} err]} {
     puts stderr "$src: $err"
-    quit -noprompt
+    exit 1
+}
+if {[lindex [cellname list self] 0] ne $cell} {
+    puts stderr "$src: did not leave cell $cell as the edit cell"
     exit 1
 }
 save $cell

@@ -1,0 +1,156 @@
+# PLANTED FAULT: a copy of cells/dtsaff_1/dtsaff_1.tcl with the INP and INN
+# pins swapped. LVS against the true CDL and the extracted bench must
+# both reject it (tests dtsaff_1_inswap.*).
+# dtsaff_1: double-tail sense-amplifier flip-flop, 39 sites.
+#
+# The cell is mirror-symmetric about its centre column C: a decision of
+# +-1 mV cannot afford more than ~0.02 fF of difference between the two
+# Di nodes or ~0.1 fF between the latch outputs, so each half is drawn by
+# the same code, mirrored. From the centre outwards, per half:
+#   cross-coupled pair M5/M3 | M6/M4 with a wide-tail finger M12
+#   clamp M10 | M11, input transistor M1 | M2, precharge M7 | M8,
+#   half of the small tail M9 (two in series), half of the clock inverter,
+#   buffer of the latch output, NAND of the SR latch, output inverter
+#   (QN on the left, Q on the right).
+# The buffers keep the SR latch, whose loading depends on its state, off
+# the latch outputs: without them each decision leans on the last one.
+# Metal1 and poly wire each half; Metal2 risers take the long nets up to
+# Metal3 lines across the cell, the switching q lines lowest and apart:
+#   0.30 sqp  0.72 sqn  1.14 tailn  1.56 outp | outn  1.98 CLK  2.40 clkb
+package require vulpes_layout
+vs::begin dtsaff_1 39 0.435
+set C 35
+
+# slot R in the current half, counted outwards from the centre
+proc S {r} { global C sgn; expr {$C + $sgn*$r} }
+# transistor strip between R1 and R2 (outer contacts) in the current half
+proc strip {type r1 r2 w} {
+    global C sgn
+    set first [expr {$sgn > 0 ? $C+$r1 : $C-$r2}]
+    vs::fet $type $first $w [expr {($r2-$r1)/2}]
+}
+
+# One half. Its net names are those of the right half (left half in brackets):
+# YO is the Metal3 height of this half's NAND output, YI of the other one's.
+proc half {yo yi} {
+    # cross-coupled pair and tail finger
+    strip nmos 1 3 0.74                         ;# M6 outn | outp | VSS  (M5)
+    strip pmos 1 5 1.0                          ;# M4 outn | outp | tailp, M12 tailp | clkb | VDD
+    vs::to_vss [S 3] 0.74
+    vs::to_vdd [S 5] 1.0
+    vs::gate [S 2] 0.74 1.0
+    vs::v1 [S 1] 0.75                           ;# outn (outp) joins nMOS and pMOS on Metal2
+    vs::v1 [S 1] 2.50
+    vs::m2v [S 1] 0.75 2.50
+    vs::v2 [S 1] 1.56
+    vs::poly_v [S 4] 1.83 [vs::pbot 1.0]        ;# clkb
+    vs::jog H [S 4] [S 5]
+    vs::pc [S 5] H
+    vs::up [S 5] 1.98 2.40
+    # clamp M11 (M10) and input transistor M2 (M1)
+    strip nmos 5 7 0.74                         ;# M11 outn | din | VSS
+    vs::to_vss [S 7] 0.74
+    vs::route A [S 1] [S 5]                     ;# outn to the clamp
+    vs::ngate [S 6] 0.74 L [S 7]
+    strip nmos 9 11 0.74                        ;# M2 din | INN | tailn
+    vs::ngate [S 10] 0.74 L [S 11]
+    # din: clamp gate, input drain, precharge drain, all in Metal1
+    vs::m1h L [S 7] [S 9]
+    vs::strap [S 9] 0.57 2.13
+    vs::m1h H [S 9] [S 13]
+    vs::strap [S 13] 1.87 2.85                  ;# down from the pMOS drain
+    # tail half: two M9 in series; precharge M8 shares the first gate
+    strip nmos 13 17 0.3                        ;# tailn | CLK | x | CLK | VSS
+    strip pmos 13 15 0.5                        ;# M8 din | CLK | VDD
+    vs::nbar [S 11] [S 13]                      ;# tailn
+    vs::up [S 13] 0.70 1.14
+    vs::to_vss [S 17] 0.3
+    vs::strap [S 15] 0.57 0.93                  ;# series node: Metal1 above its minimum area
+    vs::to_vdd [S 15] 0.5
+    vs::gate [S 14] 0.3 0.5
+    vs::poly_v [S 16] [vs::ntop 0.3] 1.65
+    vs::jog L [S 14] [S 15]
+    vs::jog L [S 16] [S 15]
+    vs::pc [S 15] L
+    vs::m1h L [S 15] [S 17]
+    vs::up [S 15] 1.50 1.98
+    # clock inverter half
+    strip nmos 19 21 0.37
+    strip pmos 19 21 0.5
+    vs::to_vss [S 19] 0.37
+    vs::to_vdd [S 19] 0.5
+    vs::pass [S 21]                             ;# clkb
+    vs::gate [S 20] 0.37 0.5
+    vs::jog L [S 20] [S 19]
+    vs::pc [S 19] L
+    vs::up [S 19] 1.50 1.98
+    vs::up [S 21] 2.40 2.40
+    # buffer: outnb = not outn   [outpb = not outp]
+    strip nmos 23 25 0.74
+    strip pmos 23 25 1.0
+    vs::to_vss [S 23] 0.74
+    vs::to_vdd [S 23] 1.0
+    vs::pass [S 25]
+    vs::gate [S 24] 0.74 1.0
+    vs::jog L [S 24] [S 23]
+    vs::pc [S 23] L
+    vs::up [S 23] 1.50 1.56
+    # NAND: sqn = not (outnb and sqp)   [sqp = not (outpb and sqn)]
+    strip nmos 27 31 0.74                       ;# sqn | sqp | x | outnb | VSS
+    strip pmos 27 31 1.0                        ;# sqn | sqp | VDD | outnb | sqn
+    vs::to_vss [S 31] 0.74
+    vs::to_vdd [S 29] 1.0
+    vs::gate [S 28] 0.74 1.0
+    vs::gate [S 30] 0.74 1.0
+    vs::v1 [S 27] 0.75
+    vs::v1 [S 27] 3.00
+    vs::m2v [S 27] $yo 3.00
+    vs::v2 [S 27] $yo
+    vs::route F [S 27] [S 31]
+    vs::pc [S 28] L
+    vs::m1h L [S 28] [S 29]
+    vs::up [S 29] 1.50 $yi
+    vs::pc [S 30] H
+    vs::m1h H [S 25] [S 30]                     ;# outnb from the buffer
+    # output inverter: Q = not sqn   [QN = not sqp]
+    strip nmos 33 35 0.74
+    strip pmos 33 35 1.0
+    vs::to_vss [S 33] 0.74
+    vs::to_vdd [S 33] 1.0
+    vs::pass [S 35]
+    vs::gate [S 34] 0.74 1.0
+    vs::jog L [S 34] [S 33]
+    vs::pc [S 33] L
+    vs::up [S 33] 1.50 $yo
+}
+
+set sgn 1;  half 0.72 0.30
+set sgn -1; half 0.30 0.72
+
+# --- centre: the cross-coupling, point-symmetric ------------------------
+vs::strap [expr {$C-1}] 0.57 1.65              ;# outp: nMOS drain up to band L,
+vs::m1h L [expr {$C-1}] [expr {$C+2}]          ;#   across to the gate of M6/M4
+vs::pc [expr {$C+2}] L
+vs::strap [expr {$C+1}] 1.87 2.40              ;# outn: pMOS drain down to band H,
+vs::m1h H [expr {$C-2}] [expr {$C+1}]          ;#   across to the gate of M5/M3
+vs::pc [expr {$C-2}] H
+vs::v1 [expr {$C-3}] 3.05                      ;# tailp joins the two tail fingers
+vs::v1 [expr {$C+3}] 3.05
+vs::rect metal2 [expr {[vs::x [expr {$C-3}]]-0.145}] 2.95 [expr {[vs::x [expr {$C+3}]]+0.145}] 3.15
+
+# --- Metal3 lines ---------------------------------------------------------
+vs::m3 0.30 [expr {$C-33}] [expr {$C+29}]      ;# sqp
+vs::m3 0.72 [expr {$C-29}] [expr {$C+33}]      ;# sqn
+vs::m3 1.14 [expr {$C-13}] [expr {$C+13}]      ;# tailn
+vs::m3 1.56 [expr {$C-23}] [expr {$C-1}]       ;# outp
+vs::m3 1.56 [expr {$C+1}] [expr {$C+23}]       ;# outn
+vs::m3 1.98 [expr {$C-19}] [expr {$C+19}]      ;# CLK
+vs::m3 2.40 [expr {$C-21}] [expr {$C+21}]      ;# clkb
+
+# --- pins, in port order --------------------------------------------------
+vs::pin INP [expr {$C+11}] input 1.35 1.65
+vs::pin INN [expr {$C-11}] input 1.35 1.65
+vs::pin CLK [expr {$C+17}] input 1.39 1.65
+vs::pin Q [expr {$C+35}] output 0.57 3.17
+vs::pin QN [expr {$C-35}] output 0.57 3.17
+vs::finish

@@ -1,0 +1,79 @@
+# Layout from source, its sign-off, extraction and LEF; one run folder per
+# step under $(BUILD)/<cell>/. A sign-off step always writes its report;
+# the tests (mk/signoff.mk) read the reports and decide.
+CELL_TCL_DIR ?= cells
+cell_tcl = $(CELL_TCL_DIR)/$(1)/$(1).tcl
+LAYOUT_LIB := $(wildcard tcl/vulpes/*.tcl)
+
+# $(call cell_rules,CELL)
+define cell_rules
+B_$(1) := $(BUILD)/$(1)
+magic_env_$(1) = VS_CELL=$(1) VS_MAG=$$(abspath $(BUILD)/$(1)/layout) VS_OUT=$$(abspath $$(@D))
+
+# layout: Magic runs the cell's Tcl floorplan
+$(BUILD)/$(1)/layout/$(1).gds: $(call cell_tcl,$(1)) $(LAYOUT_LIB) flow/magic_layout.tcl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	VS_CELL=$(1) VS_SRC=$$< VS_OUT=$$(abspath $$(@D)) \
+		$(MAGIC) flow/magic_layout.tcl > $$(@D)/magic.log 2>&1 || { cat $$(@D)/magic.log; exit 1; }
+	test -s $$@ || { echo "$$<: no GDS written"; exit 1; }
+$(BUILD)/$(1)/layout/$(1).mag: $(BUILD)/$(1)/layout/$(1).gds ;
+$(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout/$(1).gds
+	cp $$< $$@
+
+# DRC: Magic (full style) and the kit's KLayout deck; density rules are
+# for a whole chip, not a cell
+$(BUILD)/$(1)/drc_magic/report.txt: $(BUILD)/$(1)/layout/$(1).mag flow/magic_drc.tcl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	$$(magic_env_$(1)) $(MAGIC) flow/magic_drc.tcl > $$(@D)/magic.log 2>&1
+$(BUILD)/$(1)/drc_klayout/exit_code: $(BUILD)/$(1)/$(1).gds
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	$(RUN_DRC) --path=$$(abspath $$<) --topcell=$(1) --run_dir=$$(abspath $$(@D)) \
+		--mp=1 --density_thr=1 --no_density > $$(@D)/run_drc.log 2>&1; echo $$$$? > $$@
+
+# extraction: devices only (for netgen) and with parasitic capacitance;
+# pex/CELL.spice is the netlist every bench simulates
+$(BUILD)/$(1)/pex/$(1).lvs.spice: $(BUILD)/$(1)/layout/$(1).mag flow/magic_extract.tcl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	$$(magic_env_$(1)) $(MAGIC) flow/magic_extract.tcl > $$(@D)/magic.log 2>&1
+	test -s $$@ && test -s $$(@D)/$(1).pex.spice
+	cp $$(@D)/$(1).pex.spice $$(@D)/$(1).spice
+$(BUILD)/$(1)/pex/$(1).spice: $(BUILD)/$(1)/pex/$(1).lvs.spice ;
+
+# LVS: netgen on Magic's extraction, the kit's KLayout deck on the GDS
+$(BUILD)/$(1)/lvs_netgen/report.txt: $(BUILD)/$(1)/pex/$(1).lvs.spice $(BUILD)/$(1)/cdl/checked.cdl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	cd $$(@D) && netgen -batch lvs "$$(abspath $$<) $(1)" "$$(abspath $$(word 2,$$^)) $(1)" \
+		$(NETGEN_SETUP) report.txt > netgen.log 2>&1
+$(BUILD)/$(1)/lvs_klayout/run_lvs.log: $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	$(RUN_LVS) --layout=$$(abspath $$<) --netlist=$$(abspath $$(word 2,$$^)) --topcell=$(1) \
+		--run_dir=$$(abspath $$(@D)) > $$@.tmp 2>&1; mv $$@.tmp $$@
+
+# LEF abstract by Magic
+$(BUILD)/$(1)/lef/$(1).lef: $(BUILD)/$(1)/layout/$(1).mag flow/magic_lef.tcl
+	rm -rf $$(@D) && mkdir -p $$(@D)
+	$$(magic_env_$(1)) $(MAGIC) flow/magic_lef.tcl > $$(@D)/magic.log 2>&1
+	test -s $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+# the library LEF (committed), from every cell's abstract
+lef/$(LIBNAME).lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/lef/$(c).lef) flow/lef_lib.tcl
+	tclsh flow/lef_lib.tcl $@ $(filter %.lef,$^)
+
+VIEWS += lef/$(LIBNAME).lef
+
+# planted faults: a copy of a cell source with one fault in it, built in a
+# folder of its own by the same rules and checked against the true CDL
+FAULTS := dtsaff_1_inswap
+fault_cell.dtsaff_1_inswap := dtsaff_1
+fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).spice
+
+define fault_rules
+$(BUILD)/faults/$(1)/built: faults/$(1)/$(2)/$(2).tcl $(LAYOUT_LIB) cells/$(2)/$(2).cdl
+	$(MAKE) --no-print-directory BUILD=$(BUILD)/faults/$(1) CELL_TCL_DIR=faults/$(1) CELLS=$(2) \
+		$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s))
+	touch $$@
+$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s)): $(BUILD)/faults/$(1)/built ;
+endef
+$(foreach f,$(FAULTS),$(eval $(call fault_rules,$(f),$(fault_cell.$(f)))))

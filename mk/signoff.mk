@@ -1,0 +1,26 @@
+# Sign-off tests of each cell (issue items 2 and 3a-e, 3g LVS half).
+KIT_STDCELL_GDS := $(STDCELL)/gds/sg13g2_stdcell.gds
+
+define cell_tests
+$(call add_test,$(1).geometry,$(BUILD)/$(1)/$(1).gds tests/cell_geometry.py,\
+	$(PYTHON_EXE) tests/cell_geometry.py $(1) $(BUILD)/$(1)/$(1).gds cells/$(1)/$(1).cdl $(KIT_STDCELL_GDS))
+$(call add_test,$(1).drc_magic,$(BUILD)/$(1)/drc_magic/report.txt tests/drc_magic.tcl,\
+	tclsh tests/drc_magic.tcl $(BUILD)/$(1)/drc_magic/report.txt)
+$(call add_test,$(1).drc_klayout,$(BUILD)/$(1)/drc_klayout/exit_code tests/drc_klayout.tcl,\
+	tclsh tests/drc_klayout.tcl $(BUILD)/$(1)/drc_klayout)
+$(call add_test,$(1).lvs_klayout,$(BUILD)/$(1)/lvs_klayout/run_lvs.log tests/lvs_result.tcl,\
+	tclsh tests/lvs_result.tcl klayout $(BUILD)/$(1)/lvs_klayout/run_lvs.log match)
+$(call add_test,$(1).lvs_netgen,$(BUILD)/$(1)/lvs_netgen/report.txt tests/lvs_result.tcl,\
+	tclsh tests/lvs_result.tcl netgen $(BUILD)/$(1)/lvs_netgen/report.txt match)
+$(call add_test,$(1).pex,$(BUILD)/$(1)/pex/$(1).spice tests/pex_netlist.tcl,\
+	tclsh tests/pex_netlist.tcl $(1) $(BUILD)/$(1)/pex/$(1).spice cells/$(1)/$(1).cdl)
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_tests,$(c))))
+
+# planted fault: INP and INN swapped on dtsaff_1; both LVS runners must
+# find the mismatch (the simulation half is in mk/char.mk)
+FB := $(BUILD)/faults/dtsaff_1_inswap/dtsaff_1
+$(eval $(call add_test,dtsaff_1_inswap.lvs_mismatch,$(FB)/lvs_klayout/run_lvs.log $(FB)/lvs_netgen/report.txt tests/lvs_result.tcl tests/fault_source.tcl,\
+	tclsh tests/fault_source.tcl cells/dtsaff_1/dtsaff_1.tcl faults/dtsaff_1_inswap/dtsaff_1/dtsaff_1.tcl '^vs::pin INP ' '^vs::pin INN ' && \
+	tclsh tests/lvs_result.tcl klayout $(FB)/lvs_klayout/run_lvs.log mismatch && \
+	tclsh tests/lvs_result.tcl netgen $(FB)/lvs_netgen/report.txt mismatch))

@@ -1,0 +1,20 @@
+# Read an LVS report and require the expected outcome: "match" or, for a
+# planted fault, "mismatch" (the comparison ran and found a difference).
+#   tclsh tests/lvs_result.tcl klayout|netgen REPORT match|mismatch
+lassign $argv tool report want
+set fh [open $report]; set text [read $fh]; close $fh
+switch -- $tool {
+    klayout {
+        # the comparison must have run with the top cell's ports checked
+        if {![string match "*strict port mode*" $text]} { puts "FAIL: not in strict port mode"; exit 1 }
+        set match    [regexp {Comparison mode: PASS} $text]
+        set mismatch [regexp {Comparison mode: FAIL} $text]
+    }
+    netgen {
+        set match [expr {[regexp {Circuits match uniquely\.} $text] && ![regexp {Property errors} $text]}]
+        set mismatch [regexp {Netlists do not match|Property errors|failed pin matching} $text]
+    }
+}
+puts "$tool: [expr {$match ? "match" : $mismatch ? "mismatch" : "no result"}] (want $want)"
+if {!$match && !$mismatch} { puts [string range $text end-2000 end] }
+exit [expr {!($want eq "match" ? $match : $mismatch)}]
