@@ -14,10 +14,18 @@ proc fail {file line msg} {
     exit 1
 }
 
-# A number with an optional SPICE scale suffix, e.g. 740.00n, 1.12u, 0.5
-proc spice_number {s} {
-    regexp -nocase {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?(f|p|n|u|m|k|meg|g)?$} $s
+# A number with an optional SPICE scale suffix, e.g. 740.00n, 1.12u, 0.5;
+# returns its value, or "" if it is not one.
+proc spice_value {s} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?)(f|p|n|u|m|k|meg|g)?$} $s -> num - - unit]} {
+        return ""
+    }
+    if {$unit eq ""} { return [expr {double($num)}] }
+    return [expr {$num * [dict get $scale [string tolower $unit]]}]
 }
+# transistor parameters this library writes
+set params {w l m ng}
 
 # Returns a list of {line text} logical lines, continuation lines joined.
 proc logical_lines {file} {
@@ -40,7 +48,7 @@ proc logical_lines {file} {
 
 # Parses FILE and returns a dict: pins, pininfo, devices {name line nodes model params}.
 proc parse {file cell} {
-    global models
+    global models params
     set in 0; set found 0
     set pins {}; set pininfo {}; set devices {}; set start 0
     foreach item [logical_lines $file] {
@@ -75,6 +83,9 @@ proc parse {file cell} {
                 if {![regexp {^([^:]+):([IOB])$} $p -> pin dir]} {
                     fail $file $n "bad *.PININFO entry '$p' (want PIN:I, PIN:O or PIN:B)"
                 }
+                if {[dict exists $pininfo $pin] && [dict get $pininfo $pin] ne $dir} {
+                    fail $file $n "pin $pin given two directions in *.PININFO"
+                }
                 dict set pininfo $pin $dir
             }
             continue
@@ -87,7 +98,6 @@ proc parse {file cell} {
             M {
                 set nodes [lrange $words 1 4]
                 set model [lindex $words 5]
-                set params [lrange $words 6 end]
                 if {[llength $words] < 6 || [string first = "$nodes $model"] >= 0} {
                     fail $file $n "transistor [lindex $words 0] needs drain gate source bulk and a model"
                 }
@@ -95,11 +105,14 @@ proc parse {file cell} {
                     fail $file $n "unknown device model '$model' (known: $models)"
                 }
                 set pd {}
-                foreach p $params {
-                    if {![regexp {^([A-Za-z]+)=(.+)$} $p -> k v] || ![spice_number $v]} {
+                foreach p [lrange $words 6 end] {
+                    if {![regexp {^([A-Za-z]+)=(.+)$} $p -> k v] || [set x [spice_value $v]] eq ""} {
                         fail $file $n "bad parameter '$p' of [lindex $words 0]"
                     }
-                    dict set pd [string tolower $k] $v
+                    set k [string tolower $k]
+                    if {$k ni $params} { fail $file $n "unknown parameter '$k' of [lindex $words 0] (known: $params)" }
+                    if {$x <= 0} { fail $file $n "parameter $k of [lindex $words 0] must be positive" }
+                    dict set pd $k $v
                 }
                 foreach k {w l} {
                     if {![dict exists $pd $k]} { fail $file $n "transistor [lindex $words 0] has no $k=" }
@@ -121,11 +134,23 @@ proc parse {file cell} {
     foreach p [dict keys $pininfo] {
         if {$p ni $pins} { fail $file $start "*.PININFO names $p, which is not a pin of $cell" }
     }
-    # every pin must reach a device terminal
+    # every pin must reach a device terminal; SPICE names are case-blind,
+    # so no two nets may differ by case alone (an internal qn is pin QN)
     set used {}
-    dict for {d v} $devices { foreach x [lindex $v 1] { dict set used $x 1 } }
+    dict for {d v} $devices {
+        foreach x [lindex $v 1] {
+            set k [string tolower $x]
+            if {[dict exists $used $k] && [dict get $used $k] ne $x} {
+                fail $file [lindex $v 0] "net $x and net [dict get $used $k] differ only by case"
+            }
+            dict set used $k $x
+        }
+    }
     foreach p $pins {
-        if {![dict exists $used $p]} { fail $file $start "pin $p is connected to no device" }
+        if {![dict exists $used [string tolower $p]]} { fail $file $start "pin $p is connected to no device" }
+        if {[dict get $used [string tolower $p]] ne $p} {
+            fail $file $start "pin $p and net [dict get $used [string tolower $p]] differ only by case"
+        }
     }
     return [dict create pins $pins pininfo $pininfo devices $devices]
 }
