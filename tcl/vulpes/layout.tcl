@@ -234,6 +234,11 @@ proc vs::finish {} {
     load $cell
     cellname delete ${cell}_draw
     property FIXED_BBOX "0 0 [format %.3f $width] $H"
+    # pSD as the kit's cells draw it, over the tap row and the whole pMOS
+    # row and 0.07 past both edges: Magic's own pSD ends short of the
+    # edge, which leaves a pSD.b gap to any neighbour
+    set xr [format %.3f [expr {$width + 0.07}]]
+    property MASKHINTS_PSD "-0.07 -0.18 $xr 0.18 -0.07 1.76 $xr 3.60"
     property LEFclass CORE
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
