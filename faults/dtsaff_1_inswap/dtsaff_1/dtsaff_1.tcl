@@ -16,7 +16,9 @@
 # the latch outputs: without them each decision leans on the last one.
 # Metal1 and poly wire each half; Metal2 risers take the long nets up to
 # Metal3 lines across the cell, the switching q lines lowest and apart:
-#   0.30 sqp  0.72 sqn  1.14 tailn  1.56 outp | outn  1.98 CLK  2.40 clkb
+#   0.60 sqp  1.02 sqn  1.44 tailn  1.86 outp | outn  2.28 CLK  2.70 clkb
+# Metal2 and Metal3 keep 0.45 um from the rails, where a block's power
+# grid drops its via stacks.
 package require vulpes_layout
 vs::begin dtsaff_1 39 0.435
 set C 35
@@ -42,11 +44,11 @@ proc half {yo yi} {
     vs::v1 [S 1] 0.75                           ;# outn (outp) joins nMOS and pMOS on Metal2
     vs::v1 [S 1] 2.50
     vs::m2v [S 1] 0.75 2.50
-    vs::v2 [S 1] 1.56
+    vs::v2 [S 1] 1.86
     vs::poly_v [S 4] 1.83 [vs::pbot 1.0]        ;# clkb
     vs::jog H [S 4] [S 5]
     vs::pc [S 5] H
-    vs::up [S 5] 1.98 2.40
+    vs::up [S 5] 1.98 2.70
     # clamp M11 (M10) and input transistor M2 (M1)
     strip nmos 5 7 0.74                         ;# M11 outn | din | VSS
     vs::to_vss [S 7] 0.74
@@ -63,7 +65,7 @@ proc half {yo yi} {
     strip nmos 13 17 0.3                        ;# tailn | CLK | x | CLK | VSS
     strip pmos 13 15 0.5                        ;# M8 din | CLK | VDD
     vs::nbar [S 11] [S 13]                      ;# tailn
-    vs::up [S 13] 0.70 1.14
+    vs::up [S 13] 0.70 1.44
     vs::to_vss [S 17] 0.3
     vs::strap [S 15] 0.57 0.93                  ;# series node: Metal1 above its minimum area
     vs::to_vdd [S 15] 0.5
@@ -73,7 +75,7 @@ proc half {yo yi} {
     vs::jog L [S 16] [S 15]
     vs::pc [S 15] L
     vs::m1h L [S 15] [S 17]
-    vs::up [S 15] 1.50 1.98
+    vs::up [S 15] 1.50 2.28
     # clock inverter half
     strip nmos 19 21 0.37
     strip pmos 19 21 0.5
@@ -83,8 +85,8 @@ proc half {yo yi} {
     vs::gate [S 20] 0.37 0.5
     vs::jog L [S 20] [S 19]
     vs::pc [S 19] L
-    vs::up [S 19] 1.50 1.98
-    vs::up [S 21] 2.40 2.40
+    vs::up [S 19] 1.50 2.28
+    vs::up [S 21] 2.70 2.70
     # buffer: outnb = not outn   [outpb = not outp]
     strip nmos 23 25 0.74
     strip pmos 23 25 1.0
@@ -94,7 +96,7 @@ proc half {yo yi} {
     vs::gate [S 24] 0.74 1.0
     vs::jog L [S 24] [S 23]
     vs::pc [S 23] L
-    vs::up [S 23] 1.50 1.56
+    vs::up [S 23] 1.50 1.86
     # NAND: sqn = not (outnb and sqp)   [sqp = not (outpb and sqn)]
     strip nmos 27 31 0.74                       ;# sqn | sqp | x | outnb | VSS
     strip pmos 27 31 1.0                        ;# sqn | sqp | VDD | outnb | sqn
@@ -124,8 +126,8 @@ proc half {yo yi} {
     vs::up [S 33] 1.50 $yo
 }
 
-set sgn 1;  half 0.72 0.30
-set sgn -1; half 0.30 0.72
+set sgn 1;  half 1.02 0.60
+set sgn -1; half 0.60 1.02
 
 # --- centre: the cross-coupling, point-symmetric ------------------------
 vs::strap [expr {$C-1}] 0.57 1.65              ;# outp: nMOS drain up to band L,
@@ -139,13 +141,13 @@ vs::v1 [expr {$C+3}] 3.05
 vs::rect metal2 [expr {[vs::x [expr {$C-3}]]-0.145}] 2.95 [expr {[vs::x [expr {$C+3}]]+0.145}] 3.15
 
 # --- Metal3 lines ---------------------------------------------------------
-vs::m3 0.30 [expr {$C-33}] [expr {$C+29}]      ;# sqp
-vs::m3 0.72 [expr {$C-29}] [expr {$C+33}]      ;# sqn
-vs::m3 1.14 [expr {$C-13}] [expr {$C+13}]      ;# tailn
-vs::m3 1.56 [expr {$C-23}] [expr {$C-1}]       ;# outp
-vs::m3 1.56 [expr {$C+1}] [expr {$C+23}]       ;# outn
-vs::m3 1.98 [expr {$C-19}] [expr {$C+19}]      ;# CLK
-vs::m3 2.40 [expr {$C-21}] [expr {$C+21}]      ;# clkb
+vs::m3 0.60 [expr {$C-33}] [expr {$C+29}]      ;# sqp
+vs::m3 1.02 [expr {$C-29}] [expr {$C+33}]      ;# sqn
+vs::m3 1.44 [expr {$C-13}] [expr {$C+13}]      ;# tailn
+vs::m3 1.86 [expr {$C-23}] [expr {$C-1}]       ;# outp
+vs::m3 1.86 [expr {$C+1}] [expr {$C+23}]       ;# outn
+vs::m3 2.28 [expr {$C-19}] [expr {$C+19}]      ;# CLK
+vs::m3 2.70 [expr {$C-21}] [expr {$C+21}]      ;# clkb
 
 # --- pins, in port order --------------------------------------------------
 vs::pin INP [expr {$C+11}] input 1.35 1.65
