@@ -45,6 +45,7 @@ proc read_figures {f} {
         set w [split $l \t]
         if {[llength $w] != 3} { fail "$f:$n: want name<TAB>value<TAB>unit, got '$l'" }
         lassign $w name value unit
+        if {$n == 1 && $w eq {name value unit}} continue
         if {![string is double -strict $value]} { fail "$f:$n: $name: '$value' is not a number" }
         if {[dict exists $figs $name]} { fail "$f:$n: $name given twice" }
         dict set figs $name [list $value $unit]

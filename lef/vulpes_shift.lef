@@ -175,31 +175,31 @@ MACRO dtsaff_1
      RECT 9.710 1.350 10.030 1.390 ;
      RECT 9.995 2.310 10.255 3.200 ;
    LAYER Metal2 ;
-     RECT 0.845 0.155 1.045 1.645 ;
+     RECT 0.845 0.455 1.045 1.645 ;
      RECT 1.310 2.900 2.620 3.100 ;
-     RECT 1.865 0.575 2.065 1.645 ;
+     RECT 1.865 0.875 2.065 1.645 ;
      RECT 10.025 2.905 10.225 2.950 ;
      RECT 10.025 3.150 10.225 3.195 ;
-     RECT 10.535 1.830 10.735 2.550 ;
-     RECT 12.575 0.555 12.775 1.285 ;
-     RECT 13.085 1.355 13.285 2.125 ;
-     RECT 14.105 1.355 14.305 2.125 ;
-     RECT 14.615 2.040 14.815 2.760 ;
-     RECT 15.125 1.170 15.325 1.890 ;
+     RECT 10.535 1.835 10.735 2.845 ;
+     RECT 12.575 0.555 12.775 1.585 ;
+     RECT 13.085 1.355 13.285 2.425 ;
+     RECT 14.105 1.355 14.305 2.425 ;
+     RECT 14.615 2.340 14.815 3.060 ;
+     RECT 15.125 1.320 15.325 2.040 ;
      RECT 16.100 2.900 17.410 3.100 ;
-     RECT 16.145 0.575 16.345 2.900 ;
+     RECT 16.145 0.605 16.345 2.900 ;
      RECT 16.145 3.100 16.345 3.145 ;
-     RECT 16.655 0.155 16.855 1.645 ;
-     RECT 17.675 0.575 17.875 1.645 ;
-     RECT 2.375 0.155 2.575 2.900 ;
+     RECT 16.655 0.455 16.855 1.645 ;
+     RECT 17.675 0.875 17.875 1.645 ;
+     RECT 2.375 0.455 2.575 2.900 ;
      RECT 2.375 3.100 2.575 3.145 ;
-     RECT 3.395 1.170 3.595 1.890 ;
-     RECT 3.905 2.040 4.105 2.760 ;
-     RECT 4.415 1.355 4.615 2.125 ;
-     RECT 5.435 1.355 5.635 2.125 ;
-     RECT 5.945 0.555 6.145 1.285 ;
+     RECT 3.395 1.320 3.595 2.040 ;
+     RECT 3.905 2.340 4.105 3.060 ;
+     RECT 4.415 1.355 4.615 2.425 ;
+     RECT 5.435 1.355 5.635 2.425 ;
+     RECT 5.945 0.555 6.145 1.585 ;
      RECT 7.940 0.650 9.250 0.850 ;
-     RECT 7.985 1.830 8.185 2.550 ;
+     RECT 7.985 1.835 8.185 2.845 ;
      RECT 8.450 2.950 10.270 3.150 ;
      RECT 8.495 2.905 8.695 2.950 ;
      RECT 8.495 3.150 8.695 3.195 ;
@@ -209,13 +209,13 @@ MACRO dtsaff_1
      RECT 9.515 0.605 9.715 0.650 ;
      RECT 9.515 0.850 9.715 2.645 ;
    LAYER Metal3 ;
-     RECT 0.800 0.200 16.900 0.400 ;
-     RECT 1.820 0.620 17.920 0.820 ;
-     RECT 3.350 1.460 9.250 1.660 ;
-     RECT 3.860 2.300 14.860 2.500 ;
-     RECT 4.370 1.880 14.350 2.080 ;
-     RECT 5.900 1.040 12.820 1.240 ;
-     RECT 9.470 1.460 15.370 1.660 ;
+     RECT 0.800 0.500 16.900 0.700 ;
+     RECT 1.820 0.920 17.920 1.120 ;
+     RECT 3.350 1.760 9.250 1.960 ;
+     RECT 3.860 2.600 14.860 2.800 ;
+     RECT 4.370 2.180 14.350 2.380 ;
+     RECT 5.900 1.340 12.820 1.540 ;
+     RECT 9.470 1.760 15.370 1.960 ;
   END
 END dtsaff_1
 

@@ -57,11 +57,16 @@ $(BUILD)/$(1)/lef/$(1).lef: $(BUILD)/$(1)/layout/$(1).mag flow/magic_lef.tcl
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
-# the library LEF (committed), from every cell's abstract
-lef/$(LIBNAME).lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/lef/$(c).lef) flow/lef_lib.tcl
+# the library LEF from every cell's abstract, copied to lef/ (committed)
+$(BUILD)/lef/$(LIBNAME).lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/lef/$(c).lef) flow/lef_lib.tcl
+	@mkdir -p $(@D)
 	tclsh flow/lef_lib.tcl $@ $(filter %.lef,$^)
+lef/$(LIBNAME).lef: $(BUILD)/lef/$(LIBNAME).lef
+	cp $< $@
 
 VIEWS += lef/$(LIBNAME).lef
+$(eval $(call add_test,lef.reproducible,$(BUILD)/lef/$(LIBNAME).lef tests/same_as_committed.tcl,\
+	tclsh tests/same_as_committed.tcl $(BUILD)/lef/$(LIBNAME).lef=lef/$(LIBNAME).lef))
 
 # planted faults: a copy of a cell source with one fault in it, built in a
 # folder of its own by the same rules and checked against the true CDL

@@ -1,0 +1,52 @@
+# OpenSTA: sign-off facts of a routed block at one corner, one
+# "key value..." line each, for tests/block_sta.tcl to judge; the reports
+# follow for the reader.
+#
+#   env BLOCK_LIBS="kit.lib ours.lib" BLOCK_NETLIST=6_final.v BLOCK_SPEF=6_final.spef \
+#       BLOCK_SDC=6_final.sdc BLOCK_TOP=spine BLOCK_MASTER=dtsaff_1 \
+#       sta -no_init -exit block/sta_facts.tcl
+#
+#   period CLOCK NS / setup_wns NS / hold_wns NS
+#   unannotated N / partially_unannotated N    driven nets without SPEF parasitics
+#   checked MASTER PIN N       data pins of BLOCK_MASTER instances with a setup check
+foreach lib $::env(BLOCK_LIBS) { read_liberty $lib }
+read_verilog $::env(BLOCK_NETLIST)
+link_design $::env(BLOCK_TOP)
+read_spef $::env(BLOCK_SPEF)
+read_sdc $::env(BLOCK_SDC)
+
+foreach clk [get_clocks *] {
+    puts "period [get_full_name $clk] [get_property $clk period]"
+}
+puts "setup_wns [sta::worst_slack -max]"
+puts "hold_wns [sta::worst_slack -min]"
+
+# drivers left without parasitics; an output pin with no net (an unused
+# QN, a CTS dummy load) has nothing to annotate and is not counted
+sta::with_output_to_variable ann { report_parasitic_annotation -report_unannotated }
+set kind unannotated
+set count {unannotated 0 partially_unannotated 0}
+foreach line [split $ann \n] {
+    if {[regexp {Found \d+ partially unannotated} $line]} { set kind partially_unannotated; continue }
+    if {[regexp {^Found } $line] || [string trim $line] eq ""} continue
+    set pin [get_pins [string trim $line]]
+    if {[$pin net] ne "NULL"} { dict incr count $kind }
+}
+dict for {kind n} $count { puts "$kind $n" }
+
+puts "max_slew_violations [sta::max_slew_violation_count]"
+puts "max_cap_violations [sta::max_capacitance_violation_count]"
+
+set master $::env(BLOCK_MASTER)
+set insts [get_cells -hierarchical -filter "ref_name == $master"]
+foreach pin {INP INN} {
+    set n 0
+    foreach inst $insts {
+        set slack [get_property [get_pins -of_objects $inst -filter "name == $pin"] slack_max]
+        if {[string is double -strict $slack] && abs($slack) < 1e29} { incr n }
+    }
+    puts "checked $master $pin $n"
+}
+
+report_checks -path_delay max -group_path_count 3
+report_checks -path_delay min

@@ -1,0 +1,28 @@
+# Test block.route: the routed block has every instance placed and legal,
+# every signal net with two or more pins routed, and the detailed router's
+# final DRC report is empty.
+#
+#   tclsh tests/block_route.tcl RUN_DIR FINAL.odb ROUTE_DRC.rpt
+source [file join [file dirname [info script]] block_facts.tcl]
+lassign $argv run odb drc_rpt
+file delete -force $run
+file mkdir $run
+set facts [block_facts $run route [list BLOCK_ODB $odb BLOCK_MASTER -] \
+    [list openroad -no_init -no_splash -exit block/route_facts.tcl]]
+set faults {}
+set n [fact $facts instances]
+if {$n == 0} { lappend faults "no instances in $odb" }
+set u [fact $facts unplaced]
+if {[lindex $u 0] != 0} { lappend faults "[lindex $u 0] unplaced instances: [join [lrange $u 1 end]]" }
+if {[fact $facts placement] ne "ok"} { lappend faults "check_placement: [fact $facts placement]" }
+set r [fact $facts unrouted]
+if {[lindex $r 0] != 0} { lappend faults "[lindex $r 0] unrouted nets: [join [lrange $r 1 end]]" }
+if {![file exists $drc_rpt]} {
+    lappend faults "no router DRC report $drc_rpt"
+} else {
+    set fh [open $drc_rpt]; set text [read $fh]; close $fh
+    set v [regexp -all {violation type:} $text]
+    if {$v} { lappend faults "$v violations in $drc_rpt" }
+}
+if {[llength $faults]} { puts "FAIL: [join $faults {; }]"; exit 1 }
+puts "routed: $n instances placed, all signal nets routed, router DRC report empty"
