@@ -35,7 +35,4 @@ export PLACE_DENSITY = 0.60
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 0
 
-# keep dtsaff_1 clear of the grid's via stacks (see sa_fence.tcl)
-export POST_PDN_TCL = $(VULPES_ROOT)/block/spine/sa_fence.tcl
-
 export OR_SEED = 1
