@@ -4,15 +4,17 @@
 # contact-to-contact pitch of the kit's generated transistors. Even slots
 # hold diffusion contacts, odd slots gates (or a diffusion break). nMOS
 # stand on the VSS side, pMOS hang from the VDD side, and between them the
-# channel holds two rows of gate contacts (bands L and H). Metal2 runs on
-# five horizontal tracks, A over the nMOS contacts, L and H over the two
-# bands, E and F over the pMOS contacts.
+# channel holds two rows of gate contacts (bands L and H). Short Metal2
+# runs use five horizontal tracks, A over the nMOS contacts, L and H over
+# the two bands, E and F over the pMOS contacts; long nets rise on Metal2
+# (vs::up) to Metal3 lines (vs::m3).
 #
 # A cell source reads like a floorplan:
-#   vs::begin dtsaff_1 32 0.54
-#   vs::nfet 0 0.9 2            ;# devices
-#   vs::to_vss 4 0.5            ;# wires
-#   vs::pin INP 1 input 0 H     ;# pins
+#   vs::begin dtsaff_1 39 0.435           ;# width in sites, slot 0
+#   vs::fet nmos 4 0.74 1                 ;# devices
+#   vs::to_vss 8 0.3                      ;# wires
+#   vs::ngate 5 0.74 L 4
+#   vs::pin INP 4 input 1.35 1.65         ;# pins
 #   vs::finish
 
 package provide vulpes_layout 1.0
@@ -85,8 +87,6 @@ proc vs::fet {type slot w nf} {
     box values $xc $yc $xc $yc
     getcell $dev child 0 0 parent [format %.3f $xc] [format %.3f $yc]
 }
-proc vs::nfet {slot w {nf 1}} { vs::fet nmos $slot $w $nf }
-proc vs::pfet {slot w {nf 1}} { vs::fet pmos $slot $w $nf }
 
 # Metal1 over a contact column, from Y1 to Y2 (0.26 wide, as generated).
 proc vs::strap {slot y1 y2} {
@@ -107,11 +107,6 @@ proc vs::nbar {s1 s2} {
     variable NBOT; variable CUT
     if {$s1 > $s2} { lassign [list $s1 $s2] s2 s1 }
     vs::rect metal1 [expr {[vs::x $s1]-0.13}] [expr {$NBOT+$CUT}] [expr {[vs::x $s2]+0.13}] [expr {$NBOT+$CUT+0.26}]
-}
-# Metal1 column 0.30 wide (risers to a Metal2 track, routing lanes).
-proc vs::m1v {slot y1 y2} {
-    set x [vs::x $slot]
-    vs::rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
 }
 # Metal1 bar in band B from slot S1 to slot S2, 0.26 tall, inside the band.
 proc vs::m1h {b s1 s2} {
@@ -149,13 +144,6 @@ proc vs::pc {slot b} { lassign [vs::band $b] y1 y2; vs::pc_at $slot [expr {($y1+
 proc vs::ngate {g w b p} {
     lassign [vs::band $b] y1 y2
     vs::poly_v $g [vs::ntop $w] $y2
-    vs::jog $b $g $p
-    vs::pc $p $b
-}
-# pMOS-only gate likewise, poly coming down from the pMOS.
-proc vs::pgate {g w b p} {
-    lassign [vs::band $b] y1 y2
-    vs::poly_v $g $y1 [vs::pbot $w]
     vs::jog $b $g $p
     vs::pc $p $b
 }
