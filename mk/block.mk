@@ -51,8 +51,8 @@ $(eval $(call add_test,block.route,$(BLOCK_DIR)/flow.done tests/block_route.tcl 
 $(eval $(call add_test,block.sa_count,$(BLOCK_DIR)/flow.done tests/block_cells.tcl tests/block_facts.tcl block/route_facts.tcl,\
 	tclsh tests/block_cells.tcl $(BUILD)/tests/block.sa_count.run $(BLOCK_RES)/6_final.odb $(BLOCK_SA) $(BLOCK_SA_COUNT)))
 
-$(eval $(call add_test,block.drc,$(BLOCK_GDS) tests/block_drc.tcl,\
-	tclsh tests/block_drc.tcl $(BUILD)/tests/block.drc.run $(BLOCK_GDS) $(BLOCK) $(RUN_DRC)))
+$(eval $(call add_test,block.drc,$(BLOCK_GDS) tests/kit_drc.tcl,\
+	tclsh tests/kit_drc.tcl $(BUILD)/tests/block.drc.run $(BLOCK_GDS) $(BLOCK) chip $(RUN_DRC)))
 
 $(eval $(call add_test,block.lvs,$(BLOCK_GDS) $(BLOCK_CDL) tests/block_lvs.tcl,\
 	tclsh tests/block_lvs.tcl $(BUILD)/tests/block.lvs.run $(BLOCK_GDS) $(BLOCK_CDL) $(BLOCK) $(RUN_LVS)))

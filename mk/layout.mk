@@ -15,27 +15,22 @@ $(BUILD)/$(1)/layout/$(1).gds: $(call cell_tcl,$(1)) $(LAYOUT_LIB) flow/magic_la
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	VS_CELL=$(1) VS_SRC=$$< VS_OUT=$$(abspath $$(@D)) \
 		$(MAGIC) flow/magic_layout.tcl > $$(@D)/magic.log 2>&1 || { cat $$(@D)/magic.log; exit 1; }
-	test -s $$@ || { echo "$$<: no GDS written"; exit 1; }
+	@test -s $$@ || { echo "$$<: no GDS written"; exit 1; }
 $(BUILD)/$(1)/layout/$(1).mag: $(BUILD)/$(1)/layout/$(1).gds ;
 $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout/$(1).gds
 	cp $$< $$@
 
-# DRC: Magic (full style) and the kit's KLayout deck; density rules are
-# for a whole chip, not a cell
+# DRC: Magic (full style); the kit's KLayout deck runs in its test
 $(BUILD)/$(1)/drc_magic/report.txt: $(BUILD)/$(1)/layout/$(1).mag flow/magic_drc.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	$$(magic_env_$(1)) $(MAGIC) flow/magic_drc.tcl > $$(@D)/magic.log 2>&1
-$(BUILD)/$(1)/drc_klayout/exit_code: $(BUILD)/$(1)/$(1).gds
-	rm -rf $$(@D) && mkdir -p $$(@D)
-	$(RUN_DRC) --path=$$(abspath $$<) --topcell=$(1) --run_dir=$$(abspath $$(@D)) \
-		--mp=1 --density_thr=1 --no_density > $$(@D)/run_drc.log 2>&1; echo $$$$? > $$@
 
 # extraction: devices only (for netgen) and with parasitic capacitance;
 # pex/CELL.spice is the netlist every bench simulates
 $(BUILD)/$(1)/pex/$(1).lvs.spice: $(BUILD)/$(1)/layout/$(1).mag flow/magic_extract.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	$$(magic_env_$(1)) $(MAGIC) flow/magic_extract.tcl > $$(@D)/magic.log 2>&1
-	test -s $$@ && test -s $$(@D)/$(1).pex.spice
+	@test -s $$@ && test -s $$(@D)/$(1).pex.spice
 	cp $$(@D)/$(1).pex.spice $$(@D)/$(1).spice
 $(BUILD)/$(1)/pex/$(1).spice: $(BUILD)/$(1)/pex/$(1).lvs.spice ;
 
@@ -53,7 +48,7 @@ $(BUILD)/$(1)/lvs_klayout/run_lvs.log: $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/
 $(BUILD)/$(1)/lef/$(1).lef: $(BUILD)/$(1)/layout/$(1).mag flow/magic_lef.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	$$(magic_env_$(1)) $(MAGIC) flow/magic_lef.tcl > $$(@D)/magic.log 2>&1
-	test -s $$@
+	@test -s $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 

@@ -6,8 +6,8 @@ $(call add_test,$(1).geometry,$(BUILD)/$(1)/$(1).gds tests/cell_geometry.py,\
 	$(PYTHON_EXE) tests/cell_geometry.py $(1) $(BUILD)/$(1)/$(1).gds cells/$(1)/$(1).cdl $(KIT_STDCELL_GDS))
 $(call add_test,$(1).drc_magic,$(BUILD)/$(1)/drc_magic/report.txt tests/drc_magic.tcl,\
 	tclsh tests/drc_magic.tcl $(BUILD)/$(1)/drc_magic/report.txt)
-$(call add_test,$(1).drc_klayout,$(BUILD)/$(1)/drc_klayout/exit_code tests/drc_klayout.tcl,\
-	tclsh tests/drc_klayout.tcl $(BUILD)/$(1)/drc_klayout)
+$(call add_test,$(1).drc_klayout,$(BUILD)/$(1)/$(1).gds tests/kit_drc.tcl,\
+	tclsh tests/kit_drc.tcl $(BUILD)/$(1)/drc_klayout $(BUILD)/$(1)/$(1).gds $(1) cell $(RUN_DRC))
 $(call add_test,$(1).lvs_klayout,$(BUILD)/$(1)/lvs_klayout/run_lvs.log tests/lvs_result.tcl,\
 	tclsh tests/lvs_result.tcl klayout $(BUILD)/$(1)/lvs_klayout/run_lvs.log match)
 $(call add_test,$(1).lvs_netgen,$(BUILD)/$(1)/lvs_netgen/report.txt tests/lvs_result.tcl,\

@@ -17,8 +17,8 @@ $(BUILD)/%/abut/abut.gds: $$(BUILD)/$$*/$$*.gds flow/abut.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) flow/abut.py $* $< $(KIT_GDS) $@
 
-$(foreach c,$(CELLS),$(eval $(call add_test,$(c).abut,$(BUILD)/$(c)/abut/abut.gds tests/abut_drc.tcl,\
-	tclsh tests/abut_drc.tcl $(BUILD)/$(c)/abut/drc $(BUILD)/$(c)/abut/abut.gds $(c)_abut $(RUN_DRC))))
+$(foreach c,$(CELLS),$(eval $(call add_test,$(c).abut,$(BUILD)/$(c)/abut/abut.gds tests/kit_drc.tcl,\
+	tclsh tests/kit_drc.tcl $(BUILD)/$(c)/abut/drc $(BUILD)/$(c)/abut/abut.gds $(c)_abut cell $(RUN_DRC))))
 
 # --- 4c LEF: OpenROAD reads it beside the kit's tech LEF, macros checked
 $(eval $(call add_test,lef.openroad,$(LIB_LEF) tests/lef_openroad.tcl $(CELLS:%=$(BUILD)/%/cdl/checked.cdl),\

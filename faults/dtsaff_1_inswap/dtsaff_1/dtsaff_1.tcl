@@ -32,6 +32,18 @@ proc strip {type r1 r2 w} {
     vs::fet $type $first $w [expr {($r2-$r1)/2}]
 }
 
+# inverter from R (source, gate contact over it) to R+2 (output, both rows)
+proc inverter {r wn wp} {
+    strip nmos $r [expr {$r+2}] $wn
+    strip pmos $r [expr {$r+2}] $wp
+    vs::to_vss [S $r] $wn
+    vs::to_vdd [S $r] $wp
+    vs::pass [S [expr {$r+2}]]
+    vs::gate [S [expr {$r+1}]] $wn $wp
+    vs::jog L [S [expr {$r+1}]] [S $r]
+    vs::pc [S $r] L
+}
+
 # One half. Its net names are those of the right half (left half in brackets):
 # YO is the Metal3 height of this half's NAND output, YI of the other one's.
 proc half {yo yi} {
@@ -76,26 +88,12 @@ proc half {yo yi} {
     vs::pc [S 15] L
     vs::m1h L [S 15] [S 17]
     vs::up [S 15] 1.50 2.28
-    # clock inverter half
-    strip nmos 19 21 0.37
-    strip pmos 19 21 0.5
-    vs::to_vss [S 19] 0.37
-    vs::to_vdd [S 19] 0.5
-    vs::pass [S 21]                             ;# clkb
-    vs::gate [S 20] 0.37 0.5
-    vs::jog L [S 20] [S 19]
-    vs::pc [S 19] L
+    # clock inverter half: clkb
+    inverter 19 0.37 0.5
     vs::up [S 19] 1.50 2.28
     vs::up [S 21] 2.70 2.70
     # buffer: outnb = not outn   [outpb = not outp]
-    strip nmos 23 25 0.74
-    strip pmos 23 25 1.0
-    vs::to_vss [S 23] 0.74
-    vs::to_vdd [S 23] 1.0
-    vs::pass [S 25]
-    vs::gate [S 24] 0.74 1.0
-    vs::jog L [S 24] [S 23]
-    vs::pc [S 23] L
+    inverter 23 0.74 1.0
     vs::up [S 23] 1.50 1.86
     # NAND: sqn = not (outnb and sqp)   [sqp = not (outpb and sqn)]
     strip nmos 27 31 0.74                       ;# sqn | sqp | x | outnb | VSS
@@ -115,14 +113,7 @@ proc half {yo yi} {
     vs::pc [S 30] H
     vs::m1h H [S 25] [S 30]                     ;# outnb from the buffer
     # output inverter: Q = not sqn   [QN = not sqp]
-    strip nmos 33 35 0.74
-    strip pmos 33 35 1.0
-    vs::to_vss [S 33] 0.74
-    vs::to_vdd [S 33] 1.0
-    vs::pass [S 35]
-    vs::gate [S 34] 0.74 1.0
-    vs::jog L [S 34] [S 33]
-    vs::pc [S 33] L
+    inverter 33 0.74 1.0
     vs::up [S 33] 1.50 $yo
 }
 
