@@ -5,7 +5,7 @@
 #
 # run_lvs.py exits 0 and prints "Status PASS" even when its run fails, so
 # the test reads the outcome line: met only on "Comparison mode: PASS".
-# Top ports are compared (never --ignore_top_ports_mismatch).
+# Top ports are compared: the port check is never switched off.
 lassign $argv run gds cdl top
 set run_lvs [lrange $argv 4 end]
 file delete -force $run
