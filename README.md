@@ -19,7 +19,7 @@ Set-up: the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it
 every command stops with `nokit`. The tools are the machine's own (Magic
 8.3, netgen, KLayout with its Python module in `$PYTHON_EXE`, ngspice 45,
 OpenROAD/OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts in `$FLOW_HOME`);
-nothing is installed. `make test` runs in about 20 minutes on 2 cores.
+nothing is installed. `make test` runs in about 8 minutes on 2 cores.
 
 ## Cells
 
