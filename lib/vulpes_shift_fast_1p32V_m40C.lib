@@ -105,7 +105,7 @@ library (vulpes_shift_fast_1p32V_m40C) {
     }
     leakage_power () {
       when : "CLK&!INP&INN&!Q&QN";
-      value : 1281.154;
+      value : 1281.153;
       related_pg_pin : VDD;
     }
     leakage_power () {
