@@ -6,6 +6,10 @@ LIBNAME := vulpes_shift
 # corners run in CI; `make corners` adds the rest
 CORNERS       := typ slow
 EXTRA_CORNERS := fast
+# the committed views of the library
+LIB_LEF  := lef/$(LIBNAME).lef
+LIB_V    := verilog/$(LIBNAME).v
+lib_file = lib/$(LIBNAME)_$(corner_lib.$(1)).lib
 
 .SECONDEXPANSION:
 include mk/kit.mk

@@ -21,16 +21,17 @@ foreach clk [get_clocks *] {
 puts "setup_wns [sta::worst_slack -max]"
 puts "hold_wns [sta::worst_slack -min]"
 
-# drivers left without parasitics; an output pin with no net (an unused
-# QN, a CTS dummy load) has nothing to annotate and is not counted
+# drivers left without parasitics, listed one space in (their loads two);
+# a top port is a driver too. An output pin with no net (an unused QN, a
+# CTS dummy load) has nothing to annotate and is not counted.
 sta::with_output_to_variable ann { report_parasitic_annotation -report_unannotated }
 set kind unannotated
 set count {unannotated 0 partially_unannotated 0}
 foreach line [split $ann \n] {
     if {[regexp {Found \d+ partially unannotated} $line]} { set kind partially_unannotated; continue }
-    if {[regexp {^Found } $line] || [string trim $line] eq ""} continue
-    set pin [get_pins [string trim $line]]
-    if {[$pin net] ne "NULL"} { dict incr count $kind }
+    if {[regexp {^Found } $line] || [string trim $line] eq "" || [string match "  *" $line]} continue
+    set pin [get_pins -quiet [string trim $line]]
+    if {$pin eq "" || [$pin net] ne "NULL"} { dict incr count $kind }
 }
 dict for {kind n} $count { puts "$kind $n" }
 

@@ -8,6 +8,7 @@
 # measurements give the same bytes.
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] .. flow lef_read.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh char/cell_lib.tcl RUNDIR LEF"
@@ -16,27 +17,11 @@ if {[llength $argv] != 2} {
 lassign $argv dir lef
 set cell dtsaff_1
 
-proc lef_area {lef cell} {
-    if {![file readable $lef]} { bench::fail "$lef: cannot read the LEF" }
-    set fh [open $lef]; set text [read $fh]; close $fh
-    set in 0; set n 0
-    foreach l [split $text \n] {
-        incr n
-        if {[regexp {^\s*MACRO\s+(\S+)} $l -> name]} { set in [expr {$name eq $cell}] }
-        if {$in && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $l -> w h]} {
-            if {![string is double -strict $w] || ![string is double -strict $h]} {
-                bench::fail "$lef:$n: bad SIZE"
-            }
-            return [expr {$w * $h}]
-        }
-    }
-    bench::fail "$lef: no SIZE for MACRO $cell"
-}
-
 set f [file join $dir measured.tcl]
 if {![file readable $f]} { bench::fail "$f: no measurements (run char/char.tcl)" }
 set fh [open $f]; set m [read $fh]; close $fh
-set area [lef_area $lef $cell]
+if {[catch {lef::macro $lef $cell} macro]} { bench::fail $macro }
+set area [expr {[dict get $macro w] * [dict get $macro h]}]
 set vdd [dict get $m corner vdd]
 
 proc f4 {x} { format %.4f $x }
@@ -191,12 +176,12 @@ set tmp [file join $dir $cell.libcell.tmp]
 set fh [open $tmp w]; puts $fh [join $out \n]; close $fh
 file rename -force $tmp [file join $dir $cell.libcell]
 
-# Datasheet figures at one table point (char::point_slew/point_load);
+# Datasheet figures at one table point (bench::point_slew/point_load);
 # setup and hold are the larger of rising and falling data on INP,
 # interpolated at data and CLK slew point_slew as an STA tool would;
 # energy: per clock cycle with Q toggling, energy_idle with Q steady, from
 # the supply with energy_load on Q and QN (char/arcs.tcl).
-set ps $char::point_slew; set pl $char::point_load
+set ps $bench::point_slew; set pl $bench::point_load
 set fig {}
 lappend fig [list clk_slew $ps ns] [list load $pl pF]
 lappend fig [list clk_q_rise [f4 [dict get $arcs q cell_rise $ps $pl]] ns]
@@ -219,7 +204,9 @@ foreach pin {clk inp inn} {
     set r [dict get $st cap $pin rise]; set f [dict get $st cap $pin fall]
     lappend fig [list cap_$pin [f6 [expr {($r + $f) / 2}]] pF]
 }
-set fh [open [file join $dir figures.tsv] w]
+set tmp [file join $dir figures.tsv.tmp]
+set fh [open $tmp w]
 puts $fh "name\tvalue\tunit"
 foreach r $fig { puts $fh [join $r \t] }
 close $fh
+file rename -force $tmp [file join $dir figures.tsv]

@@ -10,9 +10,6 @@ namespace eval char {
     variable loads {0.001 0.0234 0.108}
     # setup/hold: constrained (data) and related (CLK) slews, a 2 x 2 table
     variable cons_slews {0.0186 0.6408}
-    # the datasheet point, also the direct bench's (sim/decide.tcl)
-    variable point_slew 0.174
-    variable point_load 0.0234
     # clock period of the CLK->Q decks: the slowest output edge (slow
     # corner, 0.6408 ns, 0.108 pF) settles within the high phase
     variable period 7e-9
@@ -72,9 +69,6 @@ proc char::energy {w i vdd t0 t1} {
     expr {-$vdd * [bench::integ $w i(vd$i) $t0 $t1]}
 }
 
-# Index of a target slew in the list of slews
-proc char::slew_key {s} { format s%s $s }
-
 # Liberty templates of the tables the cell groups use (written once in the
 # library header by char/library.tcl)
 proc char::templates {} {
@@ -112,6 +106,12 @@ proc char::interp2 {idx1 idx2 values x y} {
     set v00 [lindex $values $i $j]; set v01 [lindex $values $i [expr {$j + 1}]]
     set v10 [lindex $values [expr {$i + 1}] $j]; set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
     expr {(1 - $fx) * ((1 - $fy) * $v00 + $fy * $v01) + $fx * ((1 - $fy) * $v10 + $fy * $v11)}
+}
+
+# Linear interpolation (extrapolation outside) of VALUES along IDX at X.
+proc char::interp1 {idx values x} {
+    lassign [bracket $idx $x] i fx
+    expr {(1 - $fx) * [lindex $values $i] + $fx * [lindex $values [expr {$i + 1}]]}
 }
 
 proc char::bracket {idx x} {

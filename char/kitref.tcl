@@ -1,7 +1,7 @@
 # The datasheet figures of the kit's sg13g2_dfrbp_1, from the kit's
 # Liberty of a corner, at the point of our own figures (char/cell_lib.tcl).
 #
-#   tclsh char/kitref.tcl CORNER OUT.tsv
+#   tclsh char/kitref.tcl CORNER KIT.lib OUT.tsv
 #
 # clk_q_*: CLK->Q at CLK slew point_slew, load point_load (a kit table
 # point). setup/hold: the larger of D rising and falling, interpolated at
@@ -18,25 +18,22 @@ set here [file dirname [info script]]
 source [file join $here common.tcl]
 source [file join $here liberty_read.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh char/kitref.tcl CORNER OUT.tsv"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh char/kitref.tcl CORNER KIT.lib OUT.tsv"
     exit 2
 }
-lassign $argv cname out
+lassign $argv cname lib out
 set corner [bench::corner $cname]
 set vdd [dict get $corner vdd]
-set lib [file join [bench::kit] libs.ref sg13g2_stdcell lib sg13g2_stdcell_[dict get $corner lib].lib]
+if {![file readable $lib]} { bench::fail "nokit: cannot read the kit's Liberty $lib" }
 set cell [liberty::parse [liberty::cell_text $lib sg13g2_dfrbp_1] $lib]
-set ps $char::point_slew; set pl $char::point_load; set cl [lindex $char::loads 0]
+set ps $bench::point_slew; set pl $bench::point_load; set cl [lindex $char::loads 0]
 
 # value of a table group at X (index_1) and Y (index_2, if any)
 proc at {g x {y ""}} {
     lassign [liberty::table $g] i1 i2 rows
     if {![llength $i1]} { return [lindex $rows 0 0] }
-    if {![llength $i2]} {
-        set r [lindex $rows 0]
-        return [char::interp2 $i1 {0 1} [lmap v $r {list $v $v}] $x 0]
-    }
+    if {![llength $i2]} { return [char::interp1 $i1 [lindex $rows 0] $x] }
     char::interp2 $i1 $i2 $rows $x $y
 }
 

@@ -73,12 +73,6 @@ proc liberty::next {} {
     return $t
 }
 
-proc liberty::expect {text} {
-    variable fname
-    set t [next]
-    if {[lindex $t 1] ne $text} { fail $fname [lindex $t 2] "expected '$text', found '[lindex $t 1]'" }
-}
-
 # One statement: {attr name value} or {group {type args attrs groups}}
 proc liberty::statement {} {
     variable fname

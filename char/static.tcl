@@ -73,9 +73,8 @@ proc char::static {dir corner netlist} {
     set w [dict get $waves pincap]
     foreach c $caps {
         lassign $c i pin
-        set src [expr {$pin eq "clk" ? "i(vclk$i)" : "i(v$pin$i)"}]
         foreach edge {rise fall} t0 {0.95e-9 2.95e-9} {
-            set q [bench::integ $w $src $t0 [expr {$t0 + 1e-9}]]
+            set q [bench::integ $w i(v$pin$i) $t0 [expr {$t0 + 1e-9}]]
             set cap [expr {abs($q) / $vdd * 1e12}]
             if {![dict exists $r cap $pin $edge] || $cap > [dict get $r cap $pin $edge]} {
                 dict set r cap $pin $edge $cap

@@ -11,17 +11,21 @@
 # the script with FILE:LINE; no number is ever made up. The output is
 # written only when all is well, and holds no date, host or path.
 
+source [file join [file dirname [info script]] .. flow lef_read.tcl]
+
 proc fail {msg} { puts stderr "datasheet.tcl: $msg"; exit 1 }
 proc slurp {f} {
     if {![file readable $f]} { fail "$f: cannot read" }
-    set fh [open $f]; set t [read $fh]; close $fh; return $t
+    set fh [open $f]; fconfigure $fh -encoding utf-8; set t [read $fh]; close $fh; return $t
 }
 
+# the figure table, in order; "window" is computed here from setup and hold
 set table_rows {
     clk_q_rise "CLK->Q, Q rising"
     clk_q_fall "CLK->Q, Q falling"
     setup      "setup (INP/INN to CLK)"
     hold       "hold (INP/INN to CLK)"
+    window     "setup + hold"
     energy     "energy per cycle"
     leakage    "leakage"
 }
@@ -60,23 +64,9 @@ proc figure {figs f name} {
 
 # SIZE and pins {name dir use} of MACRO cell in a LEF
 proc read_macro {lef cell} {
-    set text [slurp $lef]
-    if {![regexp "\nMACRO $cell\\s*\n(.*?)\nEND $cell\\s*\n" $text -> body]} {
-        fail "$lef: no MACRO $cell"
-    }
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $body -> w h] ||
-        ![string is double -strict $w] || ![string is double -strict $h]} {
-        fail "$lef: MACRO $cell has no SIZE W BY H"
-    }
-    set pins {}
-    foreach {- name pbody} [regexp -all -inline {\n\s*PIN\s+(\S+)[ \t]*\n(.*?)\n\s*END\s+\1[ \t]*(?=\n)} "\n$body\n"] {
-        set dir ?; set use SIGNAL
-        regexp {DIRECTION\s+(\S+)\s*;} $pbody -> dir
-        regexp {USE\s+(\S+)\s*;} $pbody -> use
-        lappend pins [list $name $dir $use]
-    }
-    if {![llength $pins]} { fail "$lef: MACRO $cell has no PIN" }
-    return [list $w $h $pins]
+    if {[catch {lef::macro $lef $cell} m]} { fail $m }
+    if {![llength [dict get $m pins]]} { fail "$lef: MACRO $cell has no PIN" }
+    return [list [dict get $m w] [dict get $m h] [dict get $m pins]]
 }
 
 # --- arguments
@@ -105,6 +95,7 @@ if {![file exists $opt(-png)]} { fail "$opt(-png): no layout picture" }
 lassign [read_macro $opt(-lef) $cell] w h pins
 if {![file exists $opt(-reflef)]} { fail "nokit: no kit LEF at $opt(-reflef)" }
 lassign [read_macro $opt(-reflef) $ref] rw rh -
+if {[catch {lef::site $opt(-lef) CoreSite} site]} { fail $site }
 set area [expr {$w * $h}]
 set rarea [expr {$rw * $rh}]
 
@@ -116,19 +107,15 @@ foreach c $corners {
     set figs [read_figures $ftsv]
     set rfigs [read_figures $rtsv]
     set vals {}
-    foreach {key -} $table_rows {
+    foreach {key -} [dict remove $table_rows window] {
         lassign [figure $figs $ftsv $key] v u
         lassign [figure $rfigs $rtsv $key] rv ru
         if {$u ne $ru} { fail "$key: unit '$u' in $ftsv but '$ru' in $rtsv" }
         dict set vals $key [list $v $rv $u]
     }
-    foreach key {setup hold} {
-        if {[lindex [dict get $vals $key] 2] ne [lindex [dict get $vals setup] 2]} {
-            fail "$ftsv: setup and hold in different units"
-        }
-    }
     lassign [dict get $vals setup] s rs u
-    lassign [dict get $vals hold] hh rh2
+    lassign [dict get $vals hold] hh rh2 hu
+    if {$hu ne $u} { fail "$ftsv: setup and hold in different units" }
     dict set vals window [list [expr {$s + $hh}] [expr {$rs + $rh2}] $u]
     set other {}
     dict for {k vu} $figs { if {![dict exists $table_rows $k]} { dict set other $k $vu } }
@@ -169,8 +156,8 @@ foreach name [dict keys $desc] {
 line ""
 line "## Size"
 line ""
-line "$w um x $h um = [format %.2f $area] um², [expr {round($w / 0.48)}] sites of CoreSite;"
-line "$ref is $rw um x $rh um = [format %.2f $rarea] um²."
+line "$w um x $h um = [format %.2f $area] um\u00b2, [expr {round($w / [lindex $site 0])}] sites of CoreSite;"
+line "$ref is $rw um x $rh um = [format %.2f $rarea] um\u00b2."
 line ""
 line "!\[layout of $cell\]([file tail $opt(-png)])"
 line ""
@@ -180,8 +167,8 @@ set head {Figure}
 foreach c $cols { lappend head "[lindex $c 0] $cell" "[lindex $c 0] $ref" }
 lappend head Unit
 row $head; rule [llength $head]
-set cells {area}; foreach c $cols { lappend cells [format %.2f $area] [format %.2f $rarea] }; lappend cells um²; row $cells
-foreach {key label} [concat [lrange $table_rows 0 7] {window "setup + hold"} [lrange $table_rows 8 end]] {
+set cells {area}; foreach c $cols { lappend cells [format %.2f $area] [format %.2f $rarea] }; lappend cells um\u00b2; row $cells
+foreach {key label} $table_rows {
     set cells [list $label]
     foreach c $cols {
         lassign [dict get [lindex $c 2] $key] v rv u

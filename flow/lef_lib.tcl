@@ -27,7 +27,7 @@ proc read_macro {file} {
             macro {
                 if {$w eq "PIN"} {
                     set pin [lindex $l 1]
-                    dict set pins $pin [dict create attrs {} rects {} other {}]
+                    dict set pins $pin [dict create attrs {} rects {}]
                     set state pin
                 } elseif {$w eq "OBS"} {
                     set state obs

@@ -13,16 +13,16 @@ BLOCK_CDL  := $(BLOCK_DIR)/lvs/$(BLOCK).cdl
 # the project cell the block samples with, and how many the RTL places
 BLOCK_SA       := dtsaff_1
 BLOCK_SA_COUNT := 8
-BLOCK_SA_CDL   := cells/$(BLOCK_SA)/$(BLOCK_SA).cdl
+BLOCK_SA_CDL   := $(BUILD)/$(BLOCK_SA)/cdl/checked.cdl
 # clock period (ns) the sign-off must meet; block/spine/config.mk states
 # the same for the flow, and the STA tests check the two agree
 BLOCK_CLOCK_PERIOD := 2.5
-block_lib = lib/$(LIBNAME)_$(corner_lib.$(1)).lib
-BLOCK_INPUTS := $(wildcard $(BLOCK_SRC)/*) lef/$(LIBNAME).lef \
-	$(call block_lib,typ) $(call block_lib,slow) $(BUILD)/$(BLOCK_SA)/$(BLOCK_SA).gds
+# block/spine/config.mk reads the typical and slow Liberty
+BLOCK_INPUTS := $(wildcard $(BLOCK_SRC)/*) $(LIB_LEF) \
+	$(call lib_file,typ) $(call lib_file,slow) $(BUILD)/$(BLOCK_SA)/$(BLOCK_SA).gds
 
 .PHONY: block
-block: $(BLOCK_GDS) $(BLOCK_CDL)
+block: $(BLOCK_GDS) $(BLOCK_CDL) $(BLOCK_DIR)/route_facts.txt
 
 # ORFS from synthesis to the final GDS; a make inside make, without the
 # calling make's flags or jobserver. Log in $(BLOCK_DIR)/flow.log.
@@ -45,20 +45,32 @@ $(BLOCK_CDL): $(BLOCK_DIR)/flow.done block/lvs_cdl.tcl $(BLOCK_SA_CDL)
 		BLOCK_MASTERS="$(STDCELL)/cdl/sg13g2_stdcell.cdl $(abspath $(BLOCK_SA_CDL))" \
 		openroad -no_init -no_splash -exit block/lvs_cdl.tcl > $(@D)/lvs_cdl.log 2>&1
 
-$(eval $(call add_test,block.route,$(BLOCK_DIR)/flow.done tests/block_route.tcl tests/block_facts.tcl block/route_facts.tcl,\
-	tclsh tests/block_route.tcl $(BUILD)/tests/block.route.run $(BLOCK_RES)/6_final.odb $(BLOCK_REP)/5_route_drc.rpt))
+# what the routed database holds, for the route and cell-count tests
+$(BLOCK_DIR)/route_facts.txt: $(BLOCK_DIR)/flow.done block/route_facts.tcl
+	env BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_MASTER=$(BLOCK_SA) \
+		openroad -no_init -no_splash -exit block/route_facts.tcl > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
 
-$(eval $(call add_test,block.sa_count,$(BLOCK_DIR)/flow.done tests/block_cells.tcl tests/block_facts.tcl block/route_facts.tcl,\
-	tclsh tests/block_cells.tcl $(BUILD)/tests/block.sa_count.run $(BLOCK_RES)/6_final.odb $(BLOCK_SA) $(BLOCK_SA_COUNT)))
+# the kit's LVS in deep mode; its log ends with run_lvs.py's exit status
+$(BLOCK_DIR)/lvs_klayout/run_lvs.log: $(BLOCK_GDS) $(BLOCK_CDL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	$(RUN_LVS) --layout=$(abspath $(BLOCK_GDS)) --netlist=$(abspath $(BLOCK_CDL)) --topcell=$(BLOCK) \
+		--run_dir=$(abspath $(@D)) --run_mode=deep > $@.tmp 2>&1; echo "run_lvs.py exit status $$?" >> $@.tmp; mv $@.tmp $@
+
+$(eval $(call add_test,block.route,$(BLOCK_DIR)/route_facts.txt tests/block_route.tcl tests/block_facts.tcl,\
+	tclsh tests/block_route.tcl $(BLOCK_DIR)/route_facts.txt $(BLOCK_REP)/5_route_drc.rpt))
+
+$(eval $(call add_test,block.sa_count,$(BLOCK_DIR)/route_facts.txt tests/block_cells.tcl tests/block_facts.tcl,\
+	tclsh tests/block_cells.tcl $(BLOCK_DIR)/route_facts.txt $(BLOCK_SA) $(BLOCK_SA_COUNT)))
 
 $(eval $(call add_test,block.drc,$(BLOCK_GDS) tests/kit_drc.tcl,\
 	tclsh tests/kit_drc.tcl $(BUILD)/tests/block.drc.run $(BLOCK_GDS) $(BLOCK) chip $(RUN_DRC)))
 
-$(eval $(call add_test,block.lvs,$(BLOCK_GDS) $(BLOCK_CDL) tests/block_lvs.tcl,\
-	tclsh tests/block_lvs.tcl $(BUILD)/tests/block.lvs.run $(BLOCK_GDS) $(BLOCK_CDL) $(BLOCK) $(RUN_LVS)))
+$(eval $(call add_test,block.lvs,$(BLOCK_DIR)/lvs_klayout/run_lvs.log tests/lvs_result.tcl,\
+	tclsh tests/lvs_result.tcl klayout $(BLOCK_DIR)/lvs_klayout/run_lvs.log match))
 
 # one test per CI corner: the kit's Liberty and ours at that corner
-$(foreach k,$(CORNERS),$(eval $(call add_test,block.sta_$(k),$(BLOCK_DIR)/flow.done tests/block_sta.tcl tests/block_facts.tcl block/sta_facts.tcl $(call block_lib,$(k)),\
+$(foreach k,$(CORNERS),$(eval $(call add_test,block.sta_$(k),$(BLOCK_DIR)/flow.done tests/block_sta.tcl tests/block_facts.tcl block/sta_facts.tcl $(call lib_file,$(k)),\
 	tclsh tests/block_sta.tcl $(BUILD)/tests/block.sta_$(k).run $(BLOCK_CLOCK_PERIOD) $(BLOCK_SA) $(BLOCK_SA_COUNT) \
 	$(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef $(BLOCK_RES)/6_final.sdc $(BLOCK) \
-	$(STDCELL)/lib/sg13g2_stdcell_$(corner_lib.$(k)).lib $(call block_lib,$(k)))))
+	$(call kit_lib,$(k)) $(call lib_file,$(k)))))

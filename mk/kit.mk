@@ -9,6 +9,8 @@ endif
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
+KIT_GDS  := $(STDCELL)/gds/sg13g2_stdcell.gds
+kit_lib   = $(STDCELL)/lib/sg13g2_stdcell_$(corner_lib.$(1)).lib
 MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 RUN_DRC  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 RUN_LVS  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py

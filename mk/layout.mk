@@ -5,10 +5,12 @@ CELL_TCL_DIR ?= cells
 cell_tcl = $(CELL_TCL_DIR)/$(1)/$(1).tcl
 LAYOUT_LIB := $(wildcard tcl/vulpes/*.tcl)
 
+# Magic on a built cell: $(call magic_on,CELL,SCRIPT), output in the rule's folder
+magic_on = VS_CELL=$(1) VS_MAG=$(abspath $(BUILD)/$(1)/layout) VS_OUT=$(abspath $(@D)) \
+	$(MAGIC) $(2) > $(@D)/magic.log 2>&1
+
 # $(call cell_rules,CELL)
 define cell_rules
-B_$(1) := $(BUILD)/$(1)
-magic_env_$(1) = VS_CELL=$(1) VS_MAG=$$(abspath $(BUILD)/$(1)/layout) VS_OUT=$$(abspath $$(@D))
 
 # layout: Magic runs the cell's Tcl floorplan
 $(BUILD)/$(1)/layout/$(1).gds: $(call cell_tcl,$(1)) $(LAYOUT_LIB) flow/magic_layout.tcl
@@ -23,18 +25,17 @@ $(BUILD)/$(1)/$(1).gds: $(BUILD)/$(1)/layout/$(1).gds
 # DRC: Magic (full style); the kit's KLayout deck runs in its test
 $(BUILD)/$(1)/drc_magic/report.txt: $(BUILD)/$(1)/layout/$(1).mag flow/magic_drc.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
-	$$(magic_env_$(1)) $(MAGIC) flow/magic_drc.tcl > $$(@D)/magic.log 2>&1
+	$$(call magic_on,$(1),flow/magic_drc.tcl)
 
-# extraction: devices only (for netgen) and with parasitic capacitance;
-# pex/CELL.spice is the netlist every bench simulates
-$(BUILD)/$(1)/pex/$(1).lvs.spice: $(BUILD)/$(1)/layout/$(1).mag flow/magic_extract.tcl
+# extraction: devices only (for netgen) and with parasitic capacitance
+# (the netlist every bench simulates)
+$(BUILD)/$(1)/pex/$(1).lvs.spice $(BUILD)/$(1)/pex/$(1).pex.spice &: $(BUILD)/$(1)/layout/$(1).mag flow/magic_extract.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
-	$$(magic_env_$(1)) $(MAGIC) flow/magic_extract.tcl > $$(@D)/magic.log 2>&1
-	@test -s $$@ && test -s $$(@D)/$(1).pex.spice
-	cp $$(@D)/$(1).pex.spice $$(@D)/$(1).spice
-$(BUILD)/$(1)/pex/$(1).spice: $(BUILD)/$(1)/pex/$(1).lvs.spice ;
+	$$(call magic_on,$(1),flow/magic_extract.tcl)
+	@test -s $$(@D)/$(1).lvs.spice && test -s $$(@D)/$(1).pex.spice
 
 # LVS: netgen on Magic's extraction, the kit's KLayout deck on the GDS
+# (its log ends with run_lvs.py's exit status)
 $(BUILD)/$(1)/lvs_netgen/report.txt: $(BUILD)/$(1)/pex/$(1).lvs.spice $(BUILD)/$(1)/cdl/checked.cdl
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	cd $$(@D) && netgen -batch lvs "$$(abspath $$<) $(1)" "$$(abspath $$(word 2,$$^)) $(1)" \
@@ -42,38 +43,40 @@ $(BUILD)/$(1)/lvs_netgen/report.txt: $(BUILD)/$(1)/pex/$(1).lvs.spice $(BUILD)/$
 $(BUILD)/$(1)/lvs_klayout/run_lvs.log: $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl
 	rm -rf $$(@D) && mkdir -p $$(@D)
 	$(RUN_LVS) --layout=$$(abspath $$<) --netlist=$$(abspath $$(word 2,$$^)) --topcell=$(1) \
-		--run_dir=$$(abspath $$(@D)) > $$@.tmp 2>&1; mv $$@.tmp $$@
+		--run_dir=$$(abspath $$(@D)) > $$@.tmp 2>&1; echo "run_lvs.py exit status $$$$?" >> $$@.tmp; mv $$@.tmp $$@
 
 # LEF abstract by Magic
 $(BUILD)/$(1)/lef/$(1).lef: $(BUILD)/$(1)/layout/$(1).mag flow/magic_lef.tcl
 	rm -rf $$(@D) && mkdir -p $$(@D)
-	$$(magic_env_$(1)) $(MAGIC) flow/magic_lef.tcl > $$(@D)/magic.log 2>&1
+	$$(call magic_on,$(1),flow/magic_lef.tcl)
 	@test -s $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
 # the library LEF from every cell's abstract, copied to lef/ (committed)
-$(BUILD)/lef/$(LIBNAME).lef: $(foreach c,$(CELLS),$(BUILD)/$(c)/lef/$(c).lef) flow/lef_lib.tcl
+$(BUILD)/$(LIB_LEF): $(foreach c,$(CELLS),$(BUILD)/$(c)/lef/$(c).lef) flow/lef_lib.tcl
 	@mkdir -p $(@D)
 	tclsh flow/lef_lib.tcl $@ $(filter %.lef,$^)
-lef/$(LIBNAME).lef: $(BUILD)/lef/$(LIBNAME).lef
+$(LIB_LEF): $(BUILD)/$(LIB_LEF)
 	cp $< $@
 
-VIEWS += lef/$(LIBNAME).lef
-$(eval $(call add_test,lef.reproducible,$(BUILD)/lef/$(LIBNAME).lef tests/same_as_committed.tcl,\
-	tclsh tests/same_as_committed.tcl $(BUILD)/lef/$(LIBNAME).lef=lef/$(LIBNAME).lef))
+VIEWS += $(LIB_LEF)
+$(eval $(call add_test,lef.reproducible,$(BUILD)/$(LIB_LEF) tests/same_as_committed.tcl,\
+	tclsh tests/same_as_committed.tcl $(BUILD)/$(LIB_LEF)=$(LIB_LEF)))
 
 # planted faults: a copy of a cell source with one fault in it, built in a
 # folder of its own by the same rules and checked against the true CDL
 FAULTS := dtsaff_1_inswap
 fault_cell.dtsaff_1_inswap := dtsaff_1
-fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).spice
+fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
 
+# The sub-make always runs (FORCE): it alone knows what the fault's
+# outputs depend on, and does nothing when they are up to date.
 define fault_rules
-$(BUILD)/faults/$(1)/built: faults/$(1)/$(2)/$(2).tcl $(LAYOUT_LIB) cells/$(2)/$(2).cdl
+$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s)) &: FORCE
 	$(MAKE) --no-print-directory BUILD=$(BUILD)/faults/$(1) CELL_TCL_DIR=faults/$(1) CELLS=$(2) \
 		$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s))
-	touch $$@
-$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s)): $(BUILD)/faults/$(1)/built ;
 endef
+.PHONY: FORCE
+FORCE:
 $(foreach f,$(FAULTS),$(eval $(call fault_rules,$(f),$(fault_cell.$(f)))))

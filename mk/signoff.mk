@@ -1,9 +1,7 @@
 # Sign-off tests of each cell (issue items 2 and 3a-e, 3g LVS half).
-KIT_STDCELL_GDS := $(STDCELL)/gds/sg13g2_stdcell.gds
-
 define cell_tests
-$(call add_test,$(1).geometry,$(BUILD)/$(1)/$(1).gds tests/cell_geometry.py,\
-	$(PYTHON_EXE) tests/cell_geometry.py $(1) $(BUILD)/$(1)/$(1).gds cells/$(1)/$(1).cdl $(KIT_STDCELL_GDS))
+$(call add_test,$(1).geometry,$(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl tests/cell_geometry.py,\
+	$(PYTHON_EXE) tests/cell_geometry.py $(1) $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl $(KIT_GDS))
 $(call add_test,$(1).drc_magic,$(BUILD)/$(1)/drc_magic/report.txt tests/drc_magic.tcl,\
 	tclsh tests/drc_magic.tcl $(BUILD)/$(1)/drc_magic/report.txt)
 $(call add_test,$(1).drc_klayout,$(BUILD)/$(1)/$(1).gds tests/kit_drc.tcl,\
@@ -12,8 +10,8 @@ $(call add_test,$(1).lvs_klayout,$(BUILD)/$(1)/lvs_klayout/run_lvs.log tests/lvs
 	tclsh tests/lvs_result.tcl klayout $(BUILD)/$(1)/lvs_klayout/run_lvs.log match)
 $(call add_test,$(1).lvs_netgen,$(BUILD)/$(1)/lvs_netgen/report.txt tests/lvs_result.tcl,\
 	tclsh tests/lvs_result.tcl netgen $(BUILD)/$(1)/lvs_netgen/report.txt match)
-$(call add_test,$(1).pex,$(BUILD)/$(1)/pex/$(1).spice tests/pex_netlist.tcl,\
-	tclsh tests/pex_netlist.tcl $(1) $(BUILD)/$(1)/pex/$(1).spice cells/$(1)/$(1).cdl)
+$(call add_test,$(1).pex,$(BUILD)/$(1)/pex/$(1).pex.spice $(BUILD)/$(1)/cdl/checked.cdl tests/pex_netlist.tcl,\
+	tclsh tests/pex_netlist.tcl $(1) $(BUILD)/$(1)/pex/$(1).pex.spice $(BUILD)/$(1)/cdl/checked.cdl)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_tests,$(c))))
 

@@ -1,16 +1,7 @@
 # Views beside the layout: abutment check (3c), LEF check (4c), Verilog
 # (4d), datasheet (4e), robustness (6).
 
-KIT_GDS := $(STDCELL)/gds/sg13g2_stdcell.gds
 KIT_LYP := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
-LIB_LEF := lef/$(LIBNAME).lef
-LIB_V   := verilog/$(LIBNAME).v
-# the kit cell each datasheet compares with
-datasheet_ref := sg13g2_dfrbp_1
-# figures the "char" step measures: the cell's, and the reference cell's
-# read from the kit's Liberty (one line each to switch, see mk/char.mk)
-cell_figures = $(BUILD)/$(1)/char_$(2)/figures.tsv
-ref_figures  = $(BUILD)/$(datasheet_ref)/char_$(1)/figures.tsv
 
 # --- 3c abutment: CELL beside itself, inv_1 and dfrbp_1, rows R0 and MX
 $(BUILD)/%/abut/abut.gds: $$(BUILD)/$$*/$$*.gds flow/abut.py
@@ -21,7 +12,7 @@ $(foreach c,$(CELLS),$(eval $(call add_test,$(c).abut,$(BUILD)/$(c)/abut/abut.gd
 	tclsh tests/kit_drc.tcl $(BUILD)/$(c)/abut/drc $(BUILD)/$(c)/abut/abut.gds $(c)_abut cell $(RUN_DRC))))
 
 # --- 4c LEF: OpenROAD reads it beside the kit's tech LEF, macros checked
-$(eval $(call add_test,lef.openroad,$(LIB_LEF) tests/lef_openroad.tcl $(CELLS:%=$(BUILD)/%/cdl/checked.cdl),\
+$(eval $(call add_test,lef.openroad,$(LIB_LEF) tests/lef_openroad.tcl flow/lef_read.tcl $(CELLS:%=$(BUILD)/%/cdl/checked.cdl),\
 	tclsh tests/lef_openroad.tcl $(BUILD)/tests/lef.openroad.run $(STDCELL)/lef/sg13g2_tech.lef \
 	$(STDCELL)/lef/sg13g2_stdcell.lef $(LIB_LEF) $(foreach c,$(CELLS),$(c)=$(BUILD)/$(c)/cdl/checked.cdl)))
 
@@ -38,7 +29,7 @@ $(BUILD)/%/png/layout.png: $$(BUILD)/$$*/$$*.gds flow/png.py
 $(CELLS:%=doc/%.png): doc/%.png: $(BUILD)/%/png/layout.png
 	cp $< $@
 
-datasheet_inputs = doc/datasheet.tcl doc/$(1).about.tcl $(LIB_LEF) \
+datasheet_inputs = doc/datasheet.tcl flow/lef_read.tcl doc/$(1).about.tcl $(LIB_LEF) \
 	$(foreach k,$(CORNERS),$(call cell_figures,$(1),$(k)) $(call ref_figures,$(k)))
 datasheet_cmd = tclsh doc/datasheet.tcl -cell $(1) -about doc/$(1).about.tcl -lef $(LIB_LEF) \
 	-ref $(datasheet_ref) -reflef $(STDCELL)/lef/sg13g2_stdcell.lef -png $(2) -out $(3) \
@@ -50,11 +41,15 @@ $(CELLS:%=doc/%.md): doc/%.md: $$(call datasheet_inputs,$$*) doc/%.png
 
 VIEWS += $(CELLS:%=doc/%.md)
 
-# the test writes the page again from the same figures and compares it and
-# the picture with what is committed
-$(foreach c,$(CELLS),$(eval $(call add_test,$(c).datasheet,$(call datasheet_inputs,$(c)) $(BUILD)/$(c)/png/layout.png tests/datasheet_check.tcl,\
-	$(call datasheet_cmd,$(c),doc/$(c).png,$(BUILD)/tests/$(c).datasheet.run/$(c).md) && \
-	tclsh tests/datasheet_check.tcl $(BUILD)/tests/$(c).datasheet.run/$(c).md doc/$(c).md $(BUILD)/$(c)/png/layout.png doc/$(c).png)))
+# the test writes the page again from the same figures: it and the picture
+# of the current layout must be the committed ones, byte for byte, and
+# the page complete
+ds_run = $(BUILD)/tests/$(1).datasheet.run/$(1).md
+$(foreach c,$(CELLS),$(eval $(call add_test,$(c).datasheet,$(call datasheet_inputs,$(c)) $(BUILD)/$(c)/png/layout.png \
+	tests/datasheet_check.tcl tests/same_as_committed.tcl,\
+	$(call datasheet_cmd,$(c),doc/$(c).png,$(call ds_run,$(c))) && \
+	tclsh tests/same_as_committed.tcl $(call ds_run,$(c))=doc/$(c).md $(BUILD)/$(c)/png/layout.png=doc/$(c).png && \
+	tclsh tests/datasheet_check.tcl $(call ds_run,$(c)) $(BUILD)/$(c)/png/layout.png)))
 
 # --- 6 robustness
 $(eval $(call add_test,robust.nokit,tests/robust_nokit.tcl,\

@@ -13,6 +13,10 @@ namespace eval bench {
     # misses the kit's tables by up to 12 %); inv_4 is too weak for a
     # 0.0186 ns edge on dtsaff_1's CLK (15 fF) at the slow corner
     variable driver sg13g2_inv_8
+    # the table point of the datasheet figures (char/) and of the direct
+    # decision bench (sim/decide.tcl): CLK slew (ns, 20-80 %), load (pF)
+    variable point_slew 0.174
+    variable point_load 0.0234
 }
 
 proc bench::fail {msg} {
@@ -145,21 +149,18 @@ proc bench::vec {w name} {
     return [dict get $w $name]
 }
 
-# Time of the Nth crossing (1-based) of LEVEL by vector V in direction DIR
+# Time of the first crossing of LEVEL by vector V in direction DIR
 # (rise|fall) at or after FROM; "" when there is none.
-proc bench::cross {w v level dir {from 0} {n 1}} {
+proc bench::cross {w v level dir {from 0}} {
     set t [vec $w time]; set y [vec $w $v]
     set len [llength $t]
-    set k 0
     for {set i 1} {$i < $len} {incr i} {
         set t1 [lindex $t $i]
         if {$t1 < $from} continue
         set y0 [lindex $y [expr {$i - 1}]]; set y1 [lindex $y $i]
         if {$dir eq "rise" ? ($y0 < $level && $y1 >= $level) : ($y0 > $level && $y1 <= $level)} {
-            if {[incr k] == $n} {
-                set t0 [lindex $t [expr {$i - 1}]]
-                return [expr {$t0 + ($level - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
-            }
+            set t0 [lindex $t [expr {$i - 1}]]
+            return [expr {$t0 + ($level - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
         }
     }
     return ""

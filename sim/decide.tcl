@@ -20,8 +20,8 @@
 
 source [file join [file dirname [info script]] bench.tcl]
 
-set CLK_SLEW 0.174e-9
-set LOAD 0.0234e-12
+set CLK_SLEW ${bench::point_slew}e-9
+set LOAD ${bench::point_load}e-12
 set VCM 0.9
 set PERIOD 4e-9
 set DECISIONS {-10m +10m -10m +1m -1m dig+ dig-}

@@ -2,15 +2,15 @@
 # each with INP, INN, CLK and Q connected, INP and INN on different nets,
 # and no two instances sampling the same INP net.
 #
-#   tclsh tests/block_cells.tcl RUN_DIR FINAL.odb MASTER COUNT
+#   tclsh tests/block_cells.tcl ROUTE_FACTS MASTER COUNT
+#
+# ROUTE_FACTS: the output of block/route_facts.tcl on the final database.
 source [file join [file dirname [info script]] block_facts.tcl]
-lassign $argv run odb master want
-file delete -force $run
-file mkdir $run
-set facts [block_facts $run cells [list BLOCK_ODB $odb BLOCK_MASTER $master] \
-    [list openroad -no_init -no_splash -exit block/route_facts.tcl]]
+lassign $argv facts_file master want
+set facts [read_facts $facts_file]
 set faults {}
-set got [lindex [fact $facts master] 1]
+lassign [fact $facts master] name got
+if {$name ne $master} { puts "FAIL: $facts_file counts $name, not $master"; exit 1 }
 if {$got != $want} { lappend faults "$got instances of $master, want $want" }
 set inp_nets {}
 set sas {}

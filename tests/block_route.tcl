@@ -2,16 +2,15 @@
 # every signal net with two or more pins routed, and the detailed router's
 # final DRC report is empty.
 #
-#   tclsh tests/block_route.tcl RUN_DIR FINAL.odb ROUTE_DRC.rpt
+#   tclsh tests/block_route.tcl ROUTE_FACTS ROUTE_DRC.rpt
+#
+# ROUTE_FACTS: the output of block/route_facts.tcl on the final database.
 source [file join [file dirname [info script]] block_facts.tcl]
-lassign $argv run odb drc_rpt
-file delete -force $run
-file mkdir $run
-set facts [block_facts $run route [list BLOCK_ODB $odb BLOCK_MASTER -] \
-    [list openroad -no_init -no_splash -exit block/route_facts.tcl]]
+lassign $argv facts_file drc_rpt
+set facts [read_facts $facts_file]
 set faults {}
 set n [fact $facts instances]
-if {$n == 0} { lappend faults "no instances in $odb" }
+if {$n == 0} { lappend faults "no instances in $facts_file" }
 set u [fact $facts unplaced]
 if {[lindex $u 0] != 0} { lappend faults "[lindex $u 0] unplaced instances: [join [lrange $u 1 end]]" }
 if {[fact $facts placement] ne "ok"} { lappend faults "check_placement: [fact $facts placement]" }

@@ -1,9 +1,9 @@
-# Test CELL.datasheet: the page written again from the same figures is the
-# committed one, it is complete, and its layout picture is committed and
-# is the one rendered from the current layout.
+# Test CELL.datasheet, second half (tests/same_as_committed.tcl compares
+# the page and the picture with the committed ones): the page is complete
+# and shows a small PNG picture.
 #
-#   tclsh tests/datasheet_check.tcl NEW.md COMMITTED.md BUILT.png COMMITTED.png
-lassign $argv new committed built png
+#   tclsh tests/datasheet_check.tcl PAGE.md PICTURE.png
+lassign $argv page png
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
 proc slurp {f {binary 0}} {
@@ -13,15 +13,8 @@ proc slurp {f {binary 0}} {
     set t [read $fh]; close $fh; return $t
 }
 
-set md [slurp $new]
-if {$md eq ""} { bad "$new: not written" }
-if {![file exists $committed]} {
-    bad "$committed: not committed"
-} elseif {[slurp $committed] ne $md} {
-    bad "$committed differs from the page written from the current figures ($new):"
-    catch {exec diff $committed $new} d
-    puts [regsub {\nchild process exited abnormally$} $d ""]
-}
+set md [slurp $page]
+if {$md eq ""} { bad "$page: not written" }
 
 # complete: every section, a number in every cell of the figure table
 foreach h {"## Function" "## Pins" "## Size" "## Figures beside"} {
@@ -37,13 +30,12 @@ foreach label {area "CLK->Q, Q rising" "CLK->Q, Q falling" "setup (" "hold (" "s
     }
 }
 
-# the picture: linked, committed, a PNG, small, the current layout's
-set name [file tail $png]
+# the picture: linked by the name it is committed under, a PNG, small
+set name [file rootname [file tail $page]].png
 if {[string first "]($name)" $md] < 0} { bad "the page does not show $name" }
 set p [slurp $png 1]
 if {[string range $p 0 7] ne "\x89PNG\r\n\x1a\n"} { bad "$png: missing or not a PNG" }
 if {[string length $p] > 150000} { bad "$png: [string length $p] bytes, more than 150 kB to commit" }
-if {$p ne [slurp $built 1]} { bad "$png is not the picture of the current layout ($built)" }
 
 if {$errors} { puts "$errors fault(s)"; exit 1 }
-puts "$committed: complete and up to date ([string length $p] byte picture)"
+puts "$page: complete ([string length $p] byte picture)"

@@ -12,6 +12,8 @@ set cells [lrange $argv 4 end]
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
 
+source [file join [file dirname [info script]] .. flow lef_read.tcl]
+
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # expected pins: name -> {io sig}
@@ -70,7 +72,6 @@ append script "exit\n"
 set log [file join $run macros.log]
 catch {exec {*}$or_cmd << $script > $log 2>@1}
 set facts [slurp $log]
-set text [slurp $lef]
 
 foreach cd $cells {
     lassign [split $cd =] cell cdl
@@ -97,9 +98,7 @@ foreach cd $cells {
     dict for {name -} $want { if {![dict exists $seen $name]} { bad "$cell: pin $name missing" } }
 
     # the macro's text, for what the database does not keep as written
-    if {![regexp "\nMACRO $cell\\s*\n(.*?)\nEND $cell\\s*\n" $text -> body]} {
-        bad "$cell: no MACRO $cell ... END $cell in $lef"; continue
-    }
+    if {[catch {dict get [lef::macro $lef $cell] body} body]} { bad "$cell: $body"; continue }
     if {![regexp {\n\s*CLASS CORE ;} "\n$body"]} { bad "$cell: no CLASS CORE ; line" }
     if {![regexp {\n\s*OBS\s*\n(.*?)\n\s*END\s*(\n|$)} $body -> obsbody] ||
         ![regexp {LAYER \S+ ;} $obsbody] || ![regexp {RECT|POLYGON} $obsbody]} {

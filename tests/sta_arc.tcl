@@ -34,9 +34,10 @@ foreach c $corners {
     lassign [split $c =] corner lib kitlib clkq
     puts "== $corner: $lib with $kitlib"
     set bench [read_tsv $clkq]
-    foreach k {clk_slew_ns load_pf clk_q_rise_ps clk_q_fall_ps} {
-        if {![dict exists $bench $k]} { bad "$clkq: no $k (did the decision bench run?)"; continue 2 }
-    }
+    set missing [lmap k {clk_slew_ns load_pf clk_q_rise_ps clk_q_fall_ps} {
+        if {[dict exists $bench $k]} continue; set k
+    }]
+    if {[llength $missing]} { bad "$clkq: no $missing (did the decision bench run?)"; continue }
     set script [file join $dir $corner.sta]
     set fh [open $script w]
     puts $fh "read_liberty [file normalize $kitlib]
@@ -63,14 +64,14 @@ report_dcalc -from \[get_pins u_pt/CLK\] -to \[get_pins u_pt/Q\] -digits 4"
     foreach l [split $out \n] {
         if {[regexp -nocase {warning|error} $l]} { bad "$corner: $l" }
     }
-    set parts [split [string map {"=== " \x01} $out] \x01]
-    foreach p $parts {
-        set head [lindex [split $p \n] 0]
-        set part($head) $p
+    array unset part
+    foreach p [split [string map {"=== " \x01} $out] \x01] {
+        set part([lindex [split $p \n] 0]) $p
     }
-    foreach head {{path through u_sa/Q} {setup check at u_sa/INP} {u_pt arc}} {
-        if {![info exists part($head)]} { bad "$corner: no report '$head'"; continue 2 }
-    }
+    set absent [lmap head {{path through u_sa/Q} {setup check at u_sa/INP} {u_pt arc}} {
+        if {[info exists part($head)]} continue; set head
+    }]
+    if {[llength $absent]} { bad "$corner: no report [join $absent {, }]"; continue }
     set p $part(path through u_sa/Q)
     # launch: the clock through the buffer straight into u_sa/CLK, then Q
     foreach re {{u_clkbuf/X \(sg13g2_buf_2\)\n[^\n]*\^ u_sa/CLK \(dtsaff_1\)\n[^\n]*[v^] u_sa/Q \(dtsaff_1\)}
