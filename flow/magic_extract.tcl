@@ -19,4 +19,18 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice -p $env(VS_OUT) -o $cell.pex.spice
+
+# ext2spice lists the capacitors in an order that changes from run to run,
+# and ngspice's last digits follow the order: sort them by their nodes and
+# number them again, so that the same layout gives the same netlist.
+set fh [open $cell.pex.spice]; set lines [split [read $fh] \n]; close $fh
+set caps [lsort -index 1 [lsort -index 2 [lsearch -all -inline -regexp $lines {^C\d+ }]]]
+set first [lsearch -regexp $lines {^C\d+ }]
+if {$first >= 0} {
+    set i -1
+    set sorted [lmap c $caps { lreplace $c 0 0 C[incr i] }]
+    set lines [lsearch -all -inline -not -regexp $lines {^C\d+ }]
+    set lines [linsert $lines $first {*}$sorted]
+}
+set fh [open $cell.pex.spice w]; puts -nonewline $fh [join $lines \n]; close $fh
 quit -noprompt
