@@ -1,11 +1,12 @@
 # vulpes-shift: `make` builds every view of every cell, `make test` runs
-# every check and ends with "N passed, N failed".
+# every check and ends with "N passed, N failed". The cells are the
+# folders of cells/ (mk/cells.mk); nothing here names one.
 BUILD   ?= build
-CELLS   := dtsaff_1
 LIBNAME := vulpes_shift
-# corners run in CI; `make corners` adds the rest
-CORNERS       := typ slow
-EXTRA_CORNERS := fast
+# every corner is characterised and checked in CI
+CORNERS := typ slow fast
+# the corners of the extracted-simulation checks and the block sign-off
+SIM_CORNERS := typ slow
 # the committed views of the library
 LIB_LEF  := lef/$(LIBNAME).lef
 LIB_V    := verilog/$(LIBNAME).v
@@ -15,14 +16,14 @@ lib_file = lib/$(LIBNAME)_$(corner_lib.$(1)).lib
 include mk/kit.mk
 include mk/test.mk
 include mk/corners.mk
-include $(filter-out mk/kit.mk mk/test.mk mk/corners.mk,$(sort $(wildcard mk/*.mk)))
+include mk/cells.mk
+include $(filter-out mk/kit.mk mk/test.mk mk/corners.mk mk/cells.mk,$(sort $(wildcard mk/*.mk)))
 
-.PHONY: all gds views test corners clean
+.PHONY: all gds views test clean
 .DEFAULT_GOAL := all
 all: gds views
 gds: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 views: $(VIEWS)
-corners: $(CORNER_VIEWS)
 
 test:
 	@rm -rf $(BUILD)/tests

@@ -3,12 +3,13 @@
 # follow for the reader.
 #
 #   env BLOCK_LIBS="kit.lib ours.lib" BLOCK_NETLIST=6_final.v BLOCK_SPEF=6_final.spef \
-#       BLOCK_SDC=6_final.sdc BLOCK_TOP=spine BLOCK_MASTER=dtsaff_1 \
+#       BLOCK_SDC=6_final.sdc BLOCK_TOP=spine BLOCK_MASTERS="a b" \
 #       sta -no_init -exit block/sta_facts.tcl
 #
 #   period CLOCK NS / setup_wns NS / hold_wns NS
 #   unannotated N / partially_unannotated N    driven nets without SPEF parasitics
-#   checked MASTER PIN N       data pins of BLOCK_MASTER instances with a setup check
+#   checked MASTER PIN N TOTAL  input pins (not clocks) of BLOCK_MASTERS
+#                              instances that are timed, of TOTAL
 foreach lib $::env(BLOCK_LIBS) { read_liberty $lib }
 read_verilog $::env(BLOCK_NETLIST)
 link_design $::env(BLOCK_TOP)
@@ -38,15 +39,21 @@ dict for {kind n} $count { puts "$kind $n" }
 puts "max_slew_violations [sta::max_slew_violation_count]"
 puts "max_cap_violations [sta::max_capacitance_violation_count]"
 
-set master $::env(BLOCK_MASTER)
-set insts [get_cells -hierarchical -filter "ref_name == $master"]
-foreach pin {INP INN} {
-    set n 0
+foreach master $::env(BLOCK_MASTERS) {
+    set insts [get_cells -hierarchical -filter "ref_name == $master"]
+    set timed {}; set total {}
     foreach inst $insts {
-        set slack [get_property [get_pins -of_objects $inst -filter "name == $pin"] slack_max]
-        if {[string is double -strict $slack] && abs($slack) < 1e29} { incr n }
+        foreach pin [get_pins -of_objects $inst -filter "direction == input"] {
+            if {[get_property $pin is_clock]} continue
+            set name [get_property $pin lib_pin_name]
+            dict incr total $name
+            set slack [get_property $pin slack_max]
+            if {[string is double -strict $slack] && abs($slack) < 1e29} { dict incr timed $name }
+        }
     }
-    puts "checked $master $pin $n"
+    dict for {name n} $total {
+        puts "checked $master $name [expr {[dict exists $timed $name] ? [dict get $timed $name] : 0}] $n"
+    }
 }
 
 report_checks -path_delay max -group_path_count 3

@@ -1,11 +1,18 @@
-# Liberty cell group and datasheet figures of dtsaff_1 from measured.tcl.
+# Liberty cell group and datasheet figures of one cell from measured.tcl.
 #
 #   tclsh char/cell_lib.tcl RUNDIR LEF
 #
-# Reads RUNDIR/measured.tcl (char/char.tcl) and the cell's SIZE from LEF;
-# writes RUNDIR/dtsaff_1.libcell (for char/library.tcl) and
-# RUNDIR/figures.tsv (name, value, unit). Fixed number formats: the same
-# measurements give the same bytes.
+# Reads RUNDIR/measured.tcl (char/char.tcl: the measurements and the
+# cell's declaration) and the cell's SIZE from LEF; writes
+# RUNDIR/<cell>.libcell (for char/library.tcl) and RUNDIR/figures.tsv
+# (name, value, unit). Fixed number formats: the same measurements give
+# the same bytes.
+#
+# Limits: inputs take the kit's max_transition (the last slew index);
+# an output's max_capacitance is the kit's (the last load index) unless
+# its transition at the largest input slew would pass max_transition
+# there: then the load (interpolated) where it reaches it, so that the
+# limits never contradict each other.
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] .. flow lef_read.tcl]
@@ -15,14 +22,16 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv dir lef
-set cell dtsaff_1
 
 set f [file join $dir measured.tcl]
 if {![file readable $f]} { bench::fail "$f: no measurements (run char/char.tcl)" }
 set fh [open $f]; set m [read $fh]; close $fh
-if {[catch {lef::macro $lef $cell} macro]} { bench::fail $macro }
+set cell [dict get $m cell]
+set name [dict get $cell name]
+if {[catch {lef::macro $lef $name} macro]} { bench::fail $macro }
 set area [expr {[dict get $macro w] * [dict get $macro h]}]
-set vdd [dict get $m corner vdd]
+set S $char::slews; set L $char::loads; set C $char::cons_slews
+set maxslew [lindex $S end]
 
 proc f4 {x} { format %.4f $x }
 proc f6 {x} { format %.6f $x }
@@ -37,176 +46,165 @@ proc table2 {d idx1 idx2 fmt} {
     }
     return [join $rows ", \\\n            "]
 }
-
-proc group2 {name template d idx1 idx2 fmt} {
-    return "        $name ($template) {
-          index_1 (\"[join $idx1 {, }]\");
-          index_2 (\"[join $idx2 {, }]\");
-          values ([table2 $d $idx1 $idx2 $fmt]);
-        }"
+proc group2 {ind name template d idx1 idx2 fmt} {
+    return "$ind$name ($template) {
+$ind  index_1 (\"[join $idx1 {, }]\");
+$ind  index_2 (\"[join $idx2 {, }]\");
+$ind  values ([table2 $d $idx1 $idx2 $fmt]);
+$ind}"
+}
+proc group1 {ind name template d idx fmt} {
+    set row [lmap a $idx { format $fmt [dict get $d $a] }]
+    return "$ind$name ($template) {
+$ind  index_1 (\"[join $idx {, }]\");
+$ind  values (\"[join $row {, }]\");
+$ind}"
 }
 
-proc group1 {name template d idx fmt} {
-    set row {}
-    foreach a $idx { lappend row [format $fmt [dict get $d $a]] }
-    return "        $name ($template) {
-          index_1 (\"[join $idx {, }]\");
-          values (\"[join $row {, }]\");
-        }"
+set gnd [decl::ground $cell]
+proc pg {pin} {
+    global cell gnd
+    return "      related_power_pin : \"[decl::supply $cell $pin]\";
+      related_ground_pin : \"$gnd\";"
 }
 
-set pg {      related_power_pin : "VDD";
-      related_ground_pin : "VSS";}
-set arcs [dict get $m arcs]
-set st [dict get $m static]
-set cons [dict get $m constraints]
-set S $char::slews; set L $char::loads; set C $char::cons_slews
-set maxslew [lindex $S end]
-
-proc caps {st pin} {
-    set r [dict get $st cap $pin rise]; set f [dict get $st cap $pin fall]
-    return "      capacitance : [f6 [expr {($r + $f) / 2}]];
-      rise_capacitance : [f6 $r];
-      fall_capacitance : [f6 $f];"
+# max_capacitance of output OUT (see the header)
+proc max_cap {out} {
+    global m L S maxslew
+    set cap [lindex $L end]
+    foreach a [dict get $m arcs] {
+        if {[dict get $a to] ne $out} continue
+        foreach t {rise_transition fall_transition} {
+            set row [lmap c $L { dict get $a $t $maxslew $c }]
+            if {[lindex $row end] <= $maxslew} continue
+            for {set i 1} {$i < [llength $L]} {incr i} {
+                if {[lindex $row $i] > $maxslew} break
+            }
+            if {$i == 0 || [lindex $row 0] > $maxslew} { bench::fail "$out: transition over $maxslew ns at the smallest load" }
+            set c0 [lindex $L [expr {$i - 1}]]; set c1 [lindex $L $i]
+            set t0 [lindex $row [expr {$i - 1}]]; set t1 [lindex $row $i]
+            set cap [expr {min($cap, $c0 + ($maxslew - $t0) * ($c1 - $c0) / ($t1 - $t0))}]
+        }
+    }
+    return [format %.4f $cap]
 }
 
+set kind [dict get $cell kind]
 set out {}
-lappend out "  /* $cell: double-tail sense-amplifier flip-flop.
-     INP/INN are a differential data input. In a digital block INN must be
-     the inverse of INP; the cell then stores INP on the rising CLK edge,
-     which is the function given here (next_state \"INP\").
-     Setup and hold: INP and INN switch together in opposite directions,
-     each from its own driving cell; a pin's rise_constraint is for that
-     pin rising (the other one falling), timed from its own 50 % point.
-     Setup: Q still takes the new value with CLK->Q at most 10 % above
-     its value with the data settled; hold: Q keeps the stored value
-     without a glitch over 10 % of the supply. Found by bisection
-     (char/constraints.tcl).
-     CLK->Q and CLK->QN tables: Q and QN carry the same load. The energy of
-     a decision is Q's internal power; QN has none (char/arcs.tcl). */"
-lappend out "  cell ($cell) {"
+lappend out "  /* $name: [dict get $cell title]. Characterised by char/char.tcl on the
+     extracted netlist: delays from 50 % to 50 % of each pin's supply,
+     transitions 20-80 %, inputs from the kit's inverters. */"
+lappend out "  cell ($name) {"
 lappend out "    area : [f4 $area];"
-lappend out "    cell_footprint : \"dtsaff\";"
-lappend out "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }"
-lappend out "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }"
-set leak [dict get $st leakage]
+lappend out "    cell_footprint : \"[dict get $cell footprint]\";"
+if {$kind eq "isolation"} { lappend out "    is_isolation_cell : true;" }
+dict for {p t} [dict get $cell supplies] {
+    lappend out "    pg_pin ($p) {\n      pg_type : $t;\n      voltage_name : \"$p\";\n    }"
+}
+set leak [dict get $m leakage]
 set sum 0.0
-dict for {k v} $leak { set sum [expr {$sum + $v}] }
-set leak_mean [expr {$sum / [dict size $leak]}]
+foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }
+set leak_mean [expr {$sum / [llength $leak]}]
 lappend out "    cell_leakage_power : [format %.3f $leak_mean];"
-dict for {k v} $leak {
-    lassign $k clk d q
-    set when [join [list [expr {$clk ? "CLK" : "!CLK"}] [expr {$d ? "INP&!INN" : "!INP&INN"}] \
-        [expr {$q ? "Q&!QN" : "!Q&QN"}]] &]
-    lappend out "    leakage_power () {\n      when : \"$when\";\n      value : [format %.3f $v];\n      related_pg_pin : VDD;\n    }"
+foreach l $leak {
+    lassign $l when v
+    lappend out "    leakage_power () {\n      when : \"$when\";\n      value : [format %.3f $v];\n    }"
 }
-lappend out "    ff (IQ,IQN) {\n      clocked_on : \"CLK\";\n      next_state : \"INP\";\n    }"
-
-# CLK
-set cp [dict get $arcs clk_power]
-lappend out "    pin (CLK) {
-      direction : \"input\";
-      clock : true;
-$pg
-      max_transition : $maxslew;
-[caps $st clk]
-      internal_power () {
-        related_pg_pin : VDD;
-[group1 rise_power vs_passive_3 [dict get $cp rise] $S %.6f]
-[group1 fall_power vs_passive_3 [dict get $cp fall] $S %.6f]
-      }
-    }"
-
-# INP, INN
-foreach pin {INP INN} {
-    set p [string tolower $pin]
-    set timing {}
-    foreach kind {setup hold} {
-        set t [dict get $cons $kind $p]
-        lappend timing "      timing () {
-        related_pin : \"CLK\";
-        timing_type : ${kind}_rising;
-[group2 rise_constraint vs_constraint_2x2 [dict get $t rise] $C $C %.4f]
-[group2 fall_constraint vs_constraint_2x2 [dict get $t fall] $C $C %.4f]
-      }"
-    }
-    lappend out "    pin ($pin) {
-      direction : \"input\";
-[expr {$pin eq "INP" ? "      nextstate_type : \"data\";\n" : ""}]$pg
-      max_transition : $maxslew;
-[caps $st $p]
-[join $timing \n]
-    }"
+if {[dict exists $cell ff]} {
+    set ff [dict get $cell ff]
+    lassign $ff iq iqn
+    set attrs {}
+    foreach {k v} [lrange $ff 2 end] { lappend attrs "      $k : \"$v\";" }
+    lappend out "    ff ($iq,$iqn) {\n[join $attrs \n]\n    }"
 }
 
-# Q, QN
-foreach pin {Q QN} {
-    set p [string tolower $pin]
-    set a [dict get $arcs $p]
-    set power {}
-    if {$pin eq "Q"} {
-        set qp [dict get $arcs q_power]
-        set power "\n      internal_power () {
-        related_pin : \"CLK\";
-        related_pg_pin : VDD;
-[group2 rise_power vs_power_3x3 [dict get $qp rise] $S $L %.6f]
-[group2 fall_power vs_power_3x3 [dict get $qp fall] $S $L %.6f]
+set arcs [dict get $m arcs]
+set cons [dict get $m constraints]
+foreach pin [dict get $cell ports] {
+    if {![dict exists $cell pins $pin]} continue
+    set io [dict get $cell dir $pin]
+    set body {}
+    if {$io eq "I"} {
+        lappend body "      direction : \"input\";"
+        if {[dict exists $cell ff] && [dict get $cell ff clocked_on] eq $pin} { lappend body "      clock : true;" }
+        if {[dict exists $cell ff] && [dict get $cell ff next_state] eq $pin} { lappend body "      nextstate_type : \"data\";" }
+        if {$kind eq "isolation"} {
+            if {[dict get $cell isolation enable] eq $pin} { lappend body "      isolation_cell_enable_pin : true;" }
+            if {[dict get $cell isolation data] eq $pin} { lappend body "      isolation_cell_data_pin : true;" }
+        }
+        lappend body [pg $pin]
+        lappend body "      max_transition : $maxslew;"
+        set r [dict get $m cap $pin rise]; set fl [dict get $m cap $pin fall]
+        lappend body "      capacitance : [f6 [expr {($r + $fl) / 2}]];\n      rise_capacitance : [f6 $r];\n      fall_capacitance : [f6 $fl];"
+        if {[dict exists $m pin_power $pin]} {
+            set pp [dict get $m pin_power $pin]
+            lappend body "      internal_power () {
+        related_pg_pin : \"[decl::supply $cell $pin]\";
+[group1 {        } rise_power [char::template passive] [dict get $pp rise] $S %.6f]
+[group1 {        } fall_power [char::template passive] [dict get $pp fall] $S %.6f]
       }"
+        }
+        if {[dict exists $m pulse_width $pin]} {
+            set pw [dict get $m pulse_width $pin]
+            lappend body "      timing () {
+        related_pin : \"$pin\";
+        timing_type : min_pulse_width;
+[group1 {        } rise_constraint [char::template mpw] [dict get $pw high] $C %.4f]
+[group1 {        } fall_constraint [char::template mpw] [dict get $pw low] $C %.4f]
+      }"
+        }
+        foreach c $cons {
+            if {[dict get $c pin] ne $pin} continue
+            lappend body "      timing () {
+        related_pin : \"[dict get $c related]\";
+        timing_type : [dict get $c type];
+[group2 {        } rise_constraint [char::template constraint] [dict get $c rise_constraint] $C $C %.4f]
+[group2 {        } fall_constraint [char::template constraint] [dict get $c fall_constraint] $C $C %.4f]
+      }"
+        }
+    } else {
+        lappend body "      direction : \"output\";"
+        lappend body "      function : \"[dict get $cell function $pin]\";"
+        lappend body [pg $pin]
+        lappend body "      min_capacitance : [lindex $L 0];\n      max_capacitance : [max_cap $pin];"
+        foreach a $arcs {
+            if {[dict get $a to] ne $pin} continue
+            set when [expr {[dict get $a when] ne "" ? "        when : \"[dict get $a when]\";\n" : ""}]
+            set t [list "      timing () {
+        related_pin : \"[dict get $a from]\";
+${when}        timing_sense : [dict get $a sense];
+        timing_type : [dict get $a type];"]
+            foreach tab {cell_rise rise_transition cell_fall fall_transition} {
+                lappend t [group2 {        } $tab [char::template delay] [dict get $a $tab] $S $L %.4f]
+            }
+            lappend body "[join $t \n]\n      }"
+            if {[dict exists $a rise_power] && [dict size [dict get $a rise_power]]} {
+                lappend body "      internal_power () {
+        related_pin : \"[dict get $a from]\";
+${when}        related_pg_pin : \"[decl::supply $cell $pin]\";
+[group2 {        } rise_power [char::template power] [dict get $a rise_power] $S $L %.6f]
+[group2 {        } fall_power [char::template power] [dict get $a fall_power] $S $L %.6f]
+      }"
+            }
+        }
     }
-    lappend out "    pin ($pin) {
-      direction : \"output\";
-      function : \"[expr {$pin eq "Q" ? "IQ" : "IQN"}]\";
-$pg
-      min_capacitance : [lindex $L 0];
-      max_capacitance : [lindex $L end];
-      timing () {
-        related_pin : \"CLK\";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-[group2 cell_rise vs_delay_3x3 [dict get $a cell_rise] $S $L %.4f]
-[group2 rise_transition vs_delay_3x3 [dict get $a rise_transition] $S $L %.4f]
-[group2 cell_fall vs_delay_3x3 [dict get $a cell_fall] $S $L %.4f]
-[group2 fall_transition vs_delay_3x3 [dict get $a fall_transition] $S $L %.4f]
-      }$power
-    }"
+    lappend out "    pin ($pin) {\n[join $body \n]\n    }"
 }
 lappend out "  }"
 
-set tmp [file join $dir $cell.libcell.tmp]
+set tmp [file join $dir $name.libcell.tmp]
 set fh [open $tmp w]; puts $fh [join $out \n]; close $fh
-file rename -force $tmp [file join $dir $cell.libcell]
+file rename -force $tmp [file join $dir $name.libcell]
 
-# Datasheet figures at one table point (bench::point_slew/point_load);
-# setup and hold are the larger of rising and falling data on INP,
-# interpolated at data and CLK slew point_slew as an STA tool would;
-# energy: per clock cycle with Q toggling, energy_idle with Q steady, from
-# the supply with energy_load on Q and QN (char/arcs.tcl).
-set ps $bench::point_slew; set pl $bench::point_load
-set fig {}
-lappend fig [list clk_slew $ps ns] [list load $pl pF]
-lappend fig [list clk_q_rise [f4 [dict get $arcs q cell_rise $ps $pl]] ns]
-lappend fig [list clk_q_fall [f4 [dict get $arcs q cell_fall $ps $pl]] ns]
-foreach kind {setup hold} {
-    set worst -Inf
-    foreach d {rise fall} {
-        set t [dict get $cons $kind inp $d]
-        set rows {}
-        foreach a $C { set row {}; foreach b $C { lappend row [dict get $t $a $b] }; lappend rows $row }
-        set worst [expr {max($worst, [char::interp2 $C $C $rows $ps $ps])}]
-    }
-    lappend fig [list $kind [f4 $worst] ns]
-}
-lappend fig [list energy_load [lindex $L 0] pF]
-lappend fig [list energy [f6 [dict get $arcs cycle_toggle $ps]] pJ]
-lappend fig [list energy_idle [f6 [dict get $arcs cycle_idle $ps]] pJ]
-lappend fig [list leakage [format %.3f $leak_mean] pW]
-foreach pin {clk inp inn} {
-    set r [dict get $st cap $pin rise]; set f [dict get $st cap $pin fall]
-    lappend fig [list cap_$pin [f6 [expr {($r + $f) / 2}]] pF]
-}
-set tmp [file join $dir figures.tsv.tmp]
-set fh [open $tmp w]
+# Datasheet figures: the characterisation's own, area, leakage, input caps
+set fh [open [file join $dir figures.tsv.tmp] w]
 puts $fh "name\tvalue\tunit"
-foreach r $fig { puts $fh [join $r \t] }
+dict for {k vu} [dict get $m figures] { puts $fh [join [list $k {*}$vu] \t] }
+puts $fh "area\t[format %.2f $area]\tum2"
+puts $fh "leakage\t[format %.3f $leak_mean]\tpW"
+foreach p [decl::inputs $cell] {
+    set r [dict get $m cap $p rise]; set fl [dict get $m cap $p fall]
+    puts $fh "cap_$p\t[f6 [expr {($r + $fl) / 2}]]\tpF"
+}
 close $fh
-file rename -force $tmp [file join $dir figures.tsv]
+file rename -force [file join $dir figures.tsv.tmp] [file join $dir figures.tsv]

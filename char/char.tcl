@@ -1,37 +1,74 @@
-# Characterise dtsaff_1 at one corner with ngspice.
+# Characterise one cell at one corner with ngspice, from its declaration.
 #
-#   tclsh char/char.tcl NETLIST CORNER RUNDIR
+#   tclsh char/char.tcl NETLIST CELLDIR CELL CORNER RUNDIR
+#   tclsh char/char.tcl -kit KITCELL CORNER RUNDIR
 #
-# Runs the decks in RUNDIR (at most CHAR_JOBS, default 2, side by side)
-# and writes RUNDIR/measured.tcl, a Tcl dict of every measured table and
-# figure (SI units turned into ns, pF, pJ, pW); char/cell_lib.tcl turns it
-# into the Liberty cell group and the datasheet figures.
+# The first form characterises a cell of CELLDIR on NETLIST (its extracted
+# netlist); the second runs the same benches on a kit cell's own spice
+# netlist, declared from the kit's CDL and Liberty (char::kit_decl), for the
+# comparison in the datasheet. Decks run in RUNDIR (at most CHAR_JOBS side
+# by side). Writes RUNDIR/measured.tcl, a dict (ns, pF, pJ, pW):
+#   corner       the corner (bench::corner)
+#   cell         the declaration (decl::load)
+#   arcs         list of dicts: from PIN to PIN type TIMING_TYPE
+#                sense positive_unate|negative_unate|non_unate when EXPR,
+#                and tables cell_rise cell_fall rise_transition
+#                fall_transition (slew -> load -> ns) and rise_power
+#                fall_power (slew -> load -> pJ, internal energy)
+#   constraints  list of dicts: pin PIN related PIN type setup_rising|
+#                hold_rising rise_constraint fall_constraint
+#                (data slew -> clock slew -> ns)
+#   pulse_width  dict pin -> {high T low T}: min_pulse_width, T clock
+#                slew -> ns (the index char::cons_slews)
+#   pin_power    dict pin -> {rise T fall T} (slew -> pJ)
+#   leakage      list of {WHEN PW}
+#   cap          dict pin -> {rise PF fall PF}
+#   figures      dict name -> {value unit}: figures of the datasheet that
+#                no table holds (energy per cycle, setup and hold bisected
+#                at the datasheet's slew, ...)
+# A kind of cell is characterised by char/<step>.tcl: combinational,
+# isolation and level_shifter cells by comb.tcl, flip-flops by ff.tcl; each
+# defines char::characterise DIR CORNER NETLIST returning the dict above
+# less corner and cell.
 
 set here [file dirname [info script]]
 source [file join $here common.tcl]
-foreach step {tune arcs constraints static} { source [file join $here $step.tcl] }
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh char/char.tcl NETLIST CORNER RUNDIR"
+proc usage {} {
+    puts stderr "usage: tclsh char/char.tcl NETLIST CELLDIR CELL CORNER RUNDIR | -kit KITCELL CORNER RUNDIR"
     exit 2
 }
-lassign $argv netlist cname dir
+if {[lindex $argv 0] eq "-kit"} {
+    if {[llength $argv] != 4} usage
+    lassign $argv - name cname dir
+    set kit [bench::kit]
+    set netlist [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set corner [bench::corner $cname]
+    set lib [file join $kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_[dict get $corner lib].lib]
+    if {[catch {char::kit_decl [file join $kit libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl] $lib $name} cell]} {
+        bench::fail $cell
+    }
+    set char::cell $cell
+} else {
+    if {[llength $argv] != 5} usage
+    lassign $argv netlist celldir name cname dir
+    set corner [bench::corner $cname]
+    char::use $celldir $name
+}
 if {![file readable $netlist]} { bench::fail "$netlist: cannot read the netlist" }
-set corner [bench::corner $cname]
 bench::rundir $dir
 
-# progress on stdout: step and its wall time
-proc step {name script} {
-    set t0 [clock milliseconds]
-    set r [uplevel 1 $script]
-    puts [format "%-12s %6.1f s" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return $r
+set kind [dict get $char::cell kind]
+source [file join $here [expr {$kind eq "flipflop" ? "ff.tcl" : "comb.tcl"}]]
+
+set t0 [clock milliseconds]
+set m [char::characterise $dir $corner $netlist]
+puts [format "%s %s: %.1f s" $name $cname [expr {([clock milliseconds] - $t0) / 1000.0}]]
+foreach k {arcs constraints pulse_width pin_power leakage cap figures} {
+    if {![dict exists $m $k]} { dict set m $k {} }
 }
-set m [dict create corner $corner netlist $netlist]
-set caps [step tune {char::tune $dir $corner $netlist}]
-dict set m arcs [step arcs {char::arcs $dir $corner $netlist $caps}]
-dict set m constraints [step constraints {char::constraints $dir $corner $netlist $caps [dict get $m arcs]}]
-dict set m static [step static {char::static $dir $corner $netlist}]
+dict set m corner $corner
+dict set m cell $char::cell
 
 set tmp [file join $dir measured.tcl.tmp]
 set fh [open $tmp w]; puts $fh $m; close $fh

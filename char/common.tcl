@@ -1,20 +1,48 @@
-# Shared by the characterisation steps of dtsaff_1 (char/char.tcl).
-# A deck holds several copies of the cell, each with its own supply source
-# (its energy is read from that source), its own driving cells and loads.
+# Shared by the characterisation steps (char/char.tcl), for any cell: the
+# cell under test is the declaration char::cell (tcl/vulpes/decl.tcl).
+# A deck holds several copies of the cell, each with its own supply
+# sources (its energy is read from them), its own driving cells and loads.
 
 source [file join [file dirname [info script]] .. sim bench.tcl]
+source [file join [file dirname [info script]] liberty_read.tcl]
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require vulpes_decl
 
 namespace eval char {
-    # table indexes: a subset of the kit's (ns, pF)
-    variable slews {0.0186 0.174 0.6408}
-    variable loads {0.001 0.0234 0.108}
-    # setup/hold: constrained (data) and related (CLK) slews, a 2 x 2 table
-    variable cons_slews {0.0186 0.6408}
-    # clock period of the CLK->Q decks: the slowest output edge (slow
-    # corner, 0.6408 ns, 0.108 pF) settles within the high phase
-    variable period 7e-9
+    # table indexes: the kit's (ns, pF)
+    variable slews {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    variable loads {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    # setup/hold: constrained (data) and related (CLK) slews; the kit's
+    # 4 x 4 index and the points between them the interpolation needs
+    variable cons_slews {0.0186 0.174 0.51636 1.263 2.5074}
     # ideal edges that drive the driving cells
     variable edge 30e-12
+    # the cell under test (decl::load), set by char::use
+    variable cell {}
+}
+
+# Characterise CELL of folder CELLDIR from here on.
+proc char::use {celldir name} {
+    variable cell
+    if {[catch {decl::load $celldir $name} cell]} { bench::fail $cell }
+    return $cell
+}
+
+# The declaration of kit cell NAME, from the kit's CDL (pins) and Liberty
+# (functions), for the same benches as ours.
+proc char::kit_decl {cdl lib name} {
+    set pi [decl::pininfo $cdl $name]
+    set g [liberty::parse [liberty::cell_text $lib $name] $lib]
+    set d [dict create name $name title "kit cell" footprint $name description "" site CoreSite supplies {VDD primary_power VSS primary_ground} \
+        ports [dict get $pi ports] dir [dict get $pi dir] compare {} pins {} function {} \
+        kind [expr {[llength [liberty::groups $g ff]] ? "flipflop" : "combinational"}]]
+    foreach p [dict get $pi ports] {
+        if {$p in {VDD VSS}} continue
+        dict set d pins $p [list VDD ""]
+        set f [liberty::attr [liberty::group $g pin $p] function]
+        if {$f ne ""} { dict set d function $p $f }
+    }
+    return $d
 }
 
 proc char::num {x} { format %.8g $x }
@@ -39,34 +67,68 @@ proc char::steps {v0 edges} {
     return [pwl $pts]
 }
 
-# One copy of the cell, index I. Each of INP INN CLK is
-# {ideal V0 EDGES} (an ideal source) or {driver V0 EDGES C} (the kit
-# inverter, its input the inverse of the wave, into capacitance C): the
-# pin starts at V0 and steps through EDGES (see steps). CQ/CQN: loads (F).
-proc char::copy {i vdd inp inn clk cq cqn} {
-    set lines [list "vd$i vd$i 0 $vdd" \
-        "x$i inp$i inn$i clk$i q$i qn$i vd$i vss dtsaff_1" \
-        "cq$i q$i vss [num $cq]" "cqn$i qn$i vss [num $cqn]"]
-    foreach pin {inp inn clk} spec [list $inp $inn $clk] {
-        lassign $spec kind v0 edges c
+# Node of PIN in copy I (lower case: SPICE names are case-blind).
+proc char::node {pin i} { return [string tolower $pin]$i }
+
+# One copy of the cell, index I, at CORNER. INPUTS: dict pin -> spec, one
+# per input pin: {ideal V0 EDGES} (an ideal source) or {driver V0 EDGES C}
+# (the kit inverter, its input the inverse of the wave, into capacitance
+# C): the pin starts at V0 and steps through EDGES (see steps); levels are
+# volts. LOADS: dict output -> capacitance (F). Each supply pin has its
+# own source v<pin><i> (read its current as i(v<pin><i>)).
+proc char::copy {i corner inputs loads} {
+    variable cell
+    set lines {}; set nodes {}
+    set gnd [decl::ground $cell]
+    foreach p [dict get $cell ports] {
+        if {$p eq $gnd} { lappend nodes vss; continue }
+        lappend nodes [node $p $i]
+        if {[dict exists $cell supplies $p]} {
+            lappend lines "v[node $p $i] [node $p $i] 0 [bench::supply $corner $p]"
+        }
+    }
+    lappend lines "x$i $nodes [dict get $cell name]"
+    foreach o [decl::outputs $cell] {
+        if {![dict exists $loads $o]} { error "copy $i: no load for $o" }
+        lappend lines "c[node $o $i] [node $o $i] vss [num [dict get $loads $o]]"
+    }
+    foreach pin [decl::inputs $cell] {
+        if {![dict exists $inputs $pin]} { error "copy $i: no source for $pin" }
+        lassign [dict get $inputs $pin] kind v0 edges c
+        set n [node $pin $i]
         switch $kind {
-            ideal { lappend lines "v$pin$i $pin$i 0 [steps $v0 $edges]" }
+            ideal { lappend lines "v$n $n 0 [steps $v0 $edges]" }
             driver {
+                set vdd [bench::supply $corner [decl::supply $cell $pin]]
                 set inv {}
                 foreach {t v} $edges { lappend inv $t [expr {$vdd - $v}] }
-                lappend lines "v${pin}a$i ${pin}a$i 0 [steps [expr {$vdd - $v0}] $inv]"
-                lappend lines [bench::driver $pin$i ${pin}a$i $pin$i [num $c]]
+                lappend lines "v${n}a ${n}a 0 [steps [expr {$vdd - $v0}] $inv]"
+                lappend lines [bench::driver $n ${n}a $n [num $c] [decl::supply $cell $pin]]
             }
-            default { error "copy $i: bad input spec $spec" }
+            default { error "copy $i: bad input spec $kind" }
         }
     }
     return [join $lines \n]
 }
 
-# Energy (J) drawn by copy I from its own supply over [T0, T1].
-proc char::energy {w i vdd t0 t1} {
-    # ngspice's source current flows into the + node: delivered is negative
-    expr {-$vdd * [bench::integ $w i(vd$i) $t0 $t1]}
+# Supply pins of the cell (not the ground), in port order.
+proc char::supplies {} {
+    variable cell
+    set gnd [decl::ground $cell]
+    lmap p [dict get $cell ports] { expr {[dict exists $cell supplies $p] && $p ne $gnd ? $p : [continue]} }
+}
+
+# Probes of every supply current of copy I.
+proc char::supply_probes {i} { lmap p [supplies] { format i(v%s) [node $p $i] } }
+
+# Energy (J) drawn by copy I from all its supplies over [T0, T1].
+proc char::energy {w i corner t0 t1} {
+    set e 0.0
+    foreach p [supplies] {
+        # ngspice's source current flows into the + node: delivered is negative
+        set e [expr {$e - [bench::supply $corner $p] * [bench::integ $w i(v[node $p $i]) $t0 $t1]}]
+    }
+    return $e
 }
 
 # Liberty templates of the tables the cell groups use (written once in the
@@ -74,28 +136,44 @@ proc char::energy {w i vdd t0 t1} {
 proc char::templates {} {
     variable slews; variable loads; variable cons_slews
     set s [join $slews ", "]; set l [join $loads ", "]; set c [join $cons_slews ", "]
-    return [string map [list @S $s @L $l @C $c] {  lu_table_template (vs_delay_3x3) {
+    set ns [llength $slews]; set nl [llength $loads]; set nc [llength $cons_slews]
+    return [string map [list @S $s @L $l @C $c @D ${ns}x$nl @P $ns @K ${nc}x$nc @Q $nc] {  lu_table_template (vs_delay_@D) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("@S");
     index_2 ("@L");
   }
-  power_lut_template (vs_power_3x3) {
+  power_lut_template (vs_power_@D) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("@S");
     index_2 ("@L");
   }
-  power_lut_template (vs_passive_3) {
+  power_lut_template (vs_passive_@P) {
     variable_1 : input_transition_time;
     index_1 ("@S");
   }
-  lu_table_template (vs_constraint_2x2) {
+  lu_table_template (vs_constraint_@K) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("@C");
     index_2 ("@C");
+  }
+  lu_table_template (vs_mpw_@Q) {
+    variable_1 : related_pin_transition;
+    index_1 ("@C");
   }}]
+}
+# The template names, as cell_lib.tcl writes them
+proc char::template {kind} {
+    variable slews; variable loads; variable cons_slews
+    switch $kind {
+        delay { return vs_delay_[llength $slews]x[llength $loads] }
+        power { return vs_power_[llength $slews]x[llength $loads] }
+        passive { return vs_passive_[llength $slews] }
+        constraint { return vs_constraint_[llength $cons_slews]x[llength $cons_slews] }
+        mpw { return vs_mpw_[llength $cons_slews] }
+    }
 }
 
 # Bilinear interpolation (extrapolation outside) of a table VALUES (rows
@@ -121,4 +199,9 @@ proc char::bracket {idx x} {
     while {$i < $n - 2 && $x > [lindex $idx [expr {$i + 1}]]} { incr i }
     set a [lindex $idx $i]; set b [lindex $idx [expr {$i + 1}]]
     list $i [expr {($x - $a) / double($b - $a)}]
+}
+
+# Rows of a nested dict table D (idx1 -> idx2 -> value) as a list of lists.
+proc char::rows {d idx1 idx2} {
+    lmap a $idx1 { lmap b $idx2 { dict get $d $a $b } }
 }

@@ -4,7 +4,7 @@
 #
 # Library vulpes_shift_<corner lib suffix>, header after the kit's
 # sg13g2_stdcell Liberty (units, thresholds, operating conditions) with
-# the supplies as voltage_map. No date or host: the same cells give the
+# the supplies as voltage_map: VDD the core, VDDH the 3.3 V rail. No date or host: the same cells give the
 # same bytes. (@O stands for the brace that opens the library group.)
 
 source [file join [file dirname [info script]] common.tcl]
@@ -18,7 +18,7 @@ set corner [bench::corner $cname]
 set name vulpes_shift_[dict get $corner lib]
 set vdd [dict get $corner vdd]; set temp [dict get $corner temp]
 
-set head [string map [list @N $name @V $vdd @T $temp @X [lindex $char::slews end] @C [lindex $char::loads end] @O "{"] {library (@N) @O
+set head [string map [list @N $name @V $vdd @H [dict get $corner vddh] @T $temp @X [lindex $char::slews end] @O "{"] {library (@N) @O
   comment : "vulpes-shift cells, characterised with ngspice (char/char.tcl)";
   delay_model : table_lookup;
   technology (cmos);
@@ -29,13 +29,13 @@ set head [string map [list @N $name @V $vdd @T $temp @X [lindex $char::slews end
   time_unit : "1ns";
   voltage_unit : "1V";
   voltage_map (VDD, @V);
+  voltage_map (VDDH, @H);
   voltage_map (VSS, 0);
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
   default_inout_pin_cap : 0.006;
   default_input_pin_cap : 0.006;
   default_leakage_power_density : 0;
-  default_max_capacitance : @C;
   default_max_transition : @X;
   default_output_pin_cap : 0;
   input_threshold_pct_fall : 50;

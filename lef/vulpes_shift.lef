@@ -219,4 +219,96 @@ MACRO dtsaff_1
   END
 END dtsaff_1
 
+MACRO isolo_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN isolo_1 0 0 ;
+  SIZE 2.880 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.213200 ;
+    PORT
+     LAYER Metal1 ;
+       RECT 1.400 1.830 1.720 2.130 ;
+    END
+  END A
+  PIN ISO
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.101400 ;
+    PORT
+     LAYER Metal1 ;
+       RECT 1.940 1.830 2.260 2.130 ;
+    END
+  END ISO
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.659600 ;
+    PORT
+     LAYER Metal1 ;
+       RECT 0.090 0.940 0.385 1.170 ;
+       RECT 0.090 1.170 0.250 2.130 ;
+       RECT 0.090 2.130 0.385 2.360 ;
+       RECT 0.125 0.550 0.385 0.940 ;
+       RECT 0.125 2.360 0.385 3.170 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+     LAYER Metal1 ;
+       RECT 0.000 3.560 2.880 4.000 ;
+       RECT 0.635 2.130 0.895 2.370 ;
+       RECT 0.635 2.370 0.925 3.170 ;
+       RECT 0.650 3.170 0.910 3.560 ;
+       RECT 1.685 2.370 1.945 2.890 ;
+       RECT 1.685 2.890 1.975 3.170 ;
+       RECT 1.700 3.170 1.960 3.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+     LAYER Metal1 ;
+       RECT 0.000 -0.220 2.880 0.220 ;
+       RECT 0.635 0.550 0.910 0.570 ;
+       RECT 0.635 0.570 0.925 1.130 ;
+       RECT 0.635 1.130 0.895 1.170 ;
+       RECT 0.650 0.220 0.910 0.550 ;
+       RECT 2.285 0.415 2.505 0.675 ;
+       RECT 2.315 0.220 2.475 0.415 ;
+    END
+  END VSS
+  OBS
+   LAYER Metal1 ;
+     RECT 0.430 1.350 0.700 1.700 ;
+     RECT 0.890 1.350 1.210 1.390 ;
+     RECT 0.890 1.390 2.670 1.650 ;
+     RECT 1.175 0.570 1.435 1.130 ;
+     RECT 1.175 2.370 1.435 3.170 ;
+     RECT 1.685 0.570 1.945 1.130 ;
+     RECT 2.225 2.890 2.670 3.170 ;
+     RECT 2.285 0.925 2.670 1.185 ;
+     RECT 2.440 1.185 2.670 1.390 ;
+     RECT 2.440 1.650 2.670 2.890 ;
+     RECT 2.440 3.170 2.670 3.220 ;
+   LAYER Metal2 ;
+     RECT 0.445 1.400 1.915 1.600 ;
+     RECT 0.490 1.600 0.690 2.850 ;
+     RECT 0.490 2.850 1.405 3.050 ;
+     RECT 1.205 2.805 1.405 2.850 ;
+     RECT 1.205 3.050 1.405 3.095 ;
+     RECT 1.715 0.675 1.915 1.400 ;
+     RECT 1.715 1.600 1.915 1.645 ;
+  END
+END isolo_1
+
 END LIBRARY

@@ -1,6 +1,6 @@
-# --- 5 block: block/spine, an 8-bit counter of kit cells sampled by
-# dtsaff_1, through OpenROAD-flow-scripts on ihp-sg13g2, the kit's fill,
-# DRC and LVS, and OpenSTA at the CI corners. `make block` builds it.
+# --- block/spine, an 8-bit counter of kit cells through project cells,
+# through OpenROAD-flow-scripts on ihp-sg13g2, the kit's fill, DRC and
+# LVS, and OpenSTA at the CI corners. `make block` builds it.
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK      := spine
 BLOCK_SRC  := block/$(BLOCK)
@@ -10,16 +10,17 @@ BLOCK_RES  := $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_REP  := $(BLOCK_WORK)/reports/ihp-sg13g2/$(BLOCK)/base
 BLOCK_GDS  := $(BLOCK_DIR)/$(BLOCK).gds
 BLOCK_CDL  := $(BLOCK_DIR)/lvs/$(BLOCK).cdl
-# the project cell the block samples with, and how many the RTL places
-BLOCK_SA       := dtsaff_1
-BLOCK_SA_COUNT := 8
-BLOCK_SA_CDL   := $(BUILD)/$(BLOCK_SA)/cdl/checked.cdl
+# the project cells the RTL instantiates, CELL:COUNT, as the block's
+# config.mk states them
+BLOCK_CELLS := $(shell sed -n 's/^VULPES_CELLS *= *//p' $(BLOCK_SRC)/config.mk)
+block_cell_names := $(foreach c,$(BLOCK_CELLS),$(word 1,$(subst :, ,$(c))))
+BLOCK_CDLS := $(foreach c,$(block_cell_names),$(BUILD)/$(c)/cdl/checked.cdl)
 # clock period (ns) the sign-off must meet; block/spine/config.mk states
 # the same for the flow, and the STA tests check the two agree
 BLOCK_CLOCK_PERIOD := 2.5
-# block/spine/config.mk reads the typical and slow Liberty
+# block/spine/config.mk reads the Liberty of every corner
 BLOCK_INPUTS := $(wildcard $(BLOCK_SRC)/*) $(LIB_LEF) \
-	$(call lib_file,typ) $(call lib_file,slow) $(BUILD)/$(BLOCK_SA)/$(BLOCK_SA).gds
+	$(foreach k,$(CORNERS),$(call lib_file,$(k))) $(foreach c,$(block_cell_names),$(BUILD)/$(c)/$(c).gds)
 
 .PHONY: block
 block: $(BLOCK_GDS) $(BLOCK_CDL) $(BLOCK_DIR)/route_facts.txt
@@ -39,15 +40,15 @@ $(BLOCK_DIR)/flow.done: $(BLOCK_INPUTS)
 $(BLOCK_GDS): $(BLOCK_DIR)/flow.done block/fill.py
 	klayout -zz -r block/fill.py -rd output_file=$(abspath $@) $(BLOCK_RES)/6_final.gds
 
-$(BLOCK_CDL): $(BLOCK_DIR)/flow.done block/lvs_cdl.tcl $(BLOCK_SA_CDL)
+$(BLOCK_CDL): $(BLOCK_DIR)/flow.done block/lvs_cdl.tcl $(BLOCK_CDLS)
 	@mkdir -p $(@D)
 	env BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_CDL=$@ \
-		BLOCK_MASTERS="$(STDCELL)/cdl/sg13g2_stdcell.cdl $(abspath $(BLOCK_SA_CDL))" \
+		BLOCK_MASTERS="$(STDCELL)/cdl/sg13g2_stdcell.cdl $(abspath $(BLOCK_CDLS))" \
 		openroad -no_init -no_splash -exit block/lvs_cdl.tcl > $(@D)/lvs_cdl.log 2>&1
 
 # what the routed database holds, for the route and cell-count tests
 $(BLOCK_DIR)/route_facts.txt: $(BLOCK_DIR)/flow.done block/route_facts.tcl
-	env BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_MASTER=$(BLOCK_SA) \
+	env BLOCK_ODB=$(BLOCK_RES)/6_final.odb BLOCK_MASTERS="$(block_cell_names)" \
 		openroad -no_init -no_splash -exit block/route_facts.tcl > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 
@@ -60,8 +61,8 @@ $(BLOCK_DIR)/lvs_klayout/run_lvs.log: $(BLOCK_GDS) $(BLOCK_CDL)
 $(eval $(call add_test,block.route,$(BLOCK_DIR)/route_facts.txt tests/block_route.tcl tests/block_facts.tcl,\
 	tclsh tests/block_route.tcl $(BLOCK_DIR)/route_facts.txt $(BLOCK_REP)/5_route_drc.rpt))
 
-$(eval $(call add_test,block.sa_count,$(BLOCK_DIR)/route_facts.txt tests/block_cells.tcl tests/block_facts.tcl,\
-	tclsh tests/block_cells.tcl $(BLOCK_DIR)/route_facts.txt $(BLOCK_SA) $(BLOCK_SA_COUNT)))
+$(eval $(call add_test,block.cells,$(BLOCK_DIR)/route_facts.txt tests/block_cells.tcl tests/block_facts.tcl,\
+	tclsh tests/block_cells.tcl $(BLOCK_DIR)/route_facts.txt $(CELL_DIR) $(BLOCK_CELLS)))
 
 $(eval $(call add_test,block.drc,$(BLOCK_GDS) tests/kit_drc.tcl,\
 	tclsh tests/kit_drc.tcl $(BUILD)/tests/block.drc.run $(BLOCK_GDS) $(BLOCK) chip $(RUN_DRC)))
@@ -69,8 +70,8 @@ $(eval $(call add_test,block.drc,$(BLOCK_GDS) tests/kit_drc.tcl,\
 $(eval $(call add_test,block.lvs,$(BLOCK_DIR)/lvs_klayout/run_lvs.log tests/lvs_result.tcl,\
 	tclsh tests/lvs_result.tcl klayout $(BLOCK_DIR)/lvs_klayout/run_lvs.log match))
 
-# one test per CI corner: the kit's Liberty and ours at that corner
-$(foreach k,$(CORNERS),$(eval $(call add_test,block.sta_$(k),$(BLOCK_DIR)/flow.done tests/block_sta.tcl tests/block_facts.tcl block/sta_facts.tcl $(call lib_file,$(k)),\
-	tclsh tests/block_sta.tcl $(BUILD)/tests/block.sta_$(k).run $(BLOCK_CLOCK_PERIOD) $(BLOCK_SA) $(BLOCK_SA_COUNT) \
+# one test per sign-off corner: the kit's Liberty and ours at that corner
+$(foreach k,$(SIM_CORNERS),$(eval $(call add_test,block.sta_$(k),$(BLOCK_DIR)/flow.done tests/block_sta.tcl tests/block_facts.tcl block/sta_facts.tcl $(call lib_file,$(k)),\
+	tclsh tests/block_sta.tcl $(BUILD)/tests/block.sta_$(k).run $(BLOCK_CLOCK_PERIOD) "$(block_cell_names)" \
 	$(BLOCK_RES)/6_final.v $(BLOCK_RES)/6_final.spef $(BLOCK_RES)/6_final.sdc $(BLOCK) \
 	$(call kit_lib,$(k)) $(call lib_file,$(k)))))

@@ -1,8 +1,5 @@
 # The hand-written CDL of each cell is checked before anything reads it:
 # a fault stops the build with FILE:LINE and leaves earlier output alone.
-CELL_CDL_DIR ?= cells
-cell_cdl = $(CELL_CDL_DIR)/$(1)/$(1).cdl
-
 $(BUILD)/%/cdl/checked.cdl: $$(call cell_cdl,$$*) flow/cdl.tcl
 	tclsh flow/cdl.tcl check $* $< $@
 

@@ -16,3 +16,8 @@ RUN_DRC  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 RUN_LVS  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 NETGEN_SETUP := $(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 NPROC    ?= $(shell nproc)
+
+# Tools that keep state in HOME (KLayout's settings, Yosys's history)
+# keep it in the build folder instead: a run writes nothing into HOME.
+export KLAYOUT_HOME   := $(abspath $(BUILD))/.home/klayout
+export XDG_STATE_HOME := $(abspath $(BUILD))/.home/state

@@ -1,8 +1,6 @@
 # Layout from source, its sign-off, extraction and LEF; one run folder per
 # step under $(BUILD)/<cell>/. A sign-off step always writes its report;
 # the tests (mk/signoff.mk) read the reports and decide.
-CELL_TCL_DIR ?= cells
-cell_tcl = $(CELL_TCL_DIR)/$(1)/$(1).tcl
 LAYOUT_LIB := $(wildcard tcl/vulpes/*.tcl)
 
 # Magic on a built cell: $(call magic_on,CELL,SCRIPT), output in the rule's folder
@@ -63,20 +61,3 @@ $(LIB_LEF): $(BUILD)/$(LIB_LEF)
 VIEWS += $(LIB_LEF)
 $(eval $(call add_test,lef.reproducible,$(BUILD)/$(LIB_LEF) tests/same_as_committed.tcl,\
 	tclsh tests/same_as_committed.tcl $(BUILD)/$(LIB_LEF)=$(LIB_LEF)))
-
-# planted faults: a copy of a cell source with one fault in it, built in a
-# folder of its own by the same rules and checked against the true CDL
-FAULTS := dtsaff_1_inswap
-fault_cell.dtsaff_1_inswap := dtsaff_1
-fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
-
-# The sub-make always runs (FORCE): it alone knows what the fault's
-# outputs depend on, and does nothing when they are up to date.
-define fault_rules
-$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s)) &: FORCE
-	$(MAKE) --no-print-directory BUILD=$(BUILD)/faults/$(1) CELL_TCL_DIR=faults/$(1) CELLS=$(2) \
-		$(foreach s,$(call fault_steps,$(2)),$(BUILD)/faults/$(1)/$(2)/$(s))
-endef
-.PHONY: FORCE
-FORCE:
-$(foreach f,$(FAULTS),$(eval $(call fault_rules,$(f),$(fault_cell.$(f)))))

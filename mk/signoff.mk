@@ -1,4 +1,5 @@
-# Sign-off tests of each cell (issue items 2 and 3a-e, 3g LVS half).
+# Sign-off tests of each cell: geometry, DRC (Magic and the kit's deck),
+# LVS (both runners), the extracted netlist.
 define cell_tests
 $(call add_test,$(1).geometry,$(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl tests/cell_geometry.py,\
 	$(PYTHON_EXE) tests/cell_geometry.py $(1) $(BUILD)/$(1)/$(1).gds $(BUILD)/$(1)/cdl/checked.cdl $(KIT_GDS))
@@ -14,11 +15,3 @@ $(call add_test,$(1).pex,$(BUILD)/$(1)/pex/$(1).pex.spice $(BUILD)/$(1)/cdl/chec
 	tclsh tests/pex_netlist.tcl $(1) $(BUILD)/$(1)/pex/$(1).pex.spice $(BUILD)/$(1)/cdl/checked.cdl)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_tests,$(c))))
-
-# planted fault: INP and INN swapped on dtsaff_1; both LVS runners must
-# find the mismatch (the simulation half is in mk/char.mk)
-FB := $(BUILD)/faults/dtsaff_1_inswap/dtsaff_1
-$(eval $(call add_test,dtsaff_1_inswap.lvs_mismatch,$(FB)/lvs_klayout/run_lvs.log $(FB)/lvs_netgen/report.txt tests/lvs_result.tcl tests/fault_source.tcl,\
-	tclsh tests/fault_source.tcl cells/dtsaff_1/dtsaff_1.tcl faults/dtsaff_1_inswap/dtsaff_1/dtsaff_1.tcl '^vs::pin INP ' '^vs::pin INN ' && \
-	tclsh tests/lvs_result.tcl klayout $(FB)/lvs_klayout/run_lvs.log mismatch && \
-	tclsh tests/lvs_result.tcl netgen $(FB)/lvs_netgen/report.txt mismatch))

@@ -11,12 +11,19 @@ namespace eval bench {
     if {[info exists ::env(CHAR_JOBS)]} { set jobs $::env(CHAR_JOBS) }
     # the driving cell of every timed input edge (KIT-NOTES: a linear ramp
     # misses the kit's tables by up to 12 %); inv_4 is too weak for a
-    # 0.0186 ns edge on dtsaff_1's CLK (15 fF) at the slow corner
+    # 0.0186 ns edge into a 15 fF clock pin (a sense amplifier's) at the
+    # slow corner
     variable driver sg13g2_inv_8
-    # the table point of the datasheet figures (char/) and of the direct
-    # decision bench (sim/decide.tcl): CLK slew (ns, 20-80 %), load (pF)
-    variable point_slew 0.174
-    variable point_load 0.0234
+    # the table point of the datasheets' figures, the Verilog model's
+    # delays and the direct benches: input slew (ns), load (pF), as
+    # mk/corners.mk states them for make
+    set fh [open [file join $root mk corners.mk]]; set text [read $fh]; close $fh
+    foreach what {slew load} {
+        if {![regexp -line "^point_$what\\s*:=\\s*(\\S+)\\s*$" $text -> point_$what]} {
+            error "mk/corners.mk: no point_$what"
+        }
+    }
+    unset fh text what
 }
 
 proc bench::fail {msg} {
@@ -33,7 +40,7 @@ proc bench::kit {} {
     return $kit
 }
 
-# Corner NAME as mk/corners.mk defines it: dict mos vdd temp lib.
+# Corner NAME as mk/corners.mk defines it: dict mos vdd vddh temp lib.
 proc bench::corner {name} {
     variable root
     set file [file join $root mk corners.mk]
@@ -41,16 +48,23 @@ proc bench::corner {name} {
     set n 0; set c {}
     foreach l $lines {
         incr n
-        if {[regexp {^\s*(#.*)?$} $l]} continue
-        if {![regexp {^corner_(mos|vdd|temp|lib)\.(\w+)\s*:=\s*(\S+)\s*$} $l -> key cn value]} {
+        if {[regexp {^\s*(#.*)?$} $l] || [regexp {^point_(slew|load)\s*:=} $l]} continue
+        if {![regexp {^corner_(mos|vdd|vddh|temp|lib)\.(\w+)\s*:=\s*(\S+)\s*$} $l -> key cn value]} {
             fail "$file:$n: not a corner line: $l"
         }
         if {$cn eq $name} { dict set c $key $value }
     }
-    foreach key {mos vdd temp lib} {
+    foreach key {mos vdd vddh temp lib} {
         if {![dict exists $c $key]} { fail "$file: corner '$name' has no corner_$key" }
     }
     return $c
+}
+
+# Voltage of supply pin PIN (VDD, VDDH; a ground is 0) at CORNER.
+proc bench::supply {corner pin} {
+    set k [string tolower $pin]
+    if {![dict exists $corner $k]} { fail "no voltage for supply $pin in corner $corner" }
+    dict get $corner $k
 }
 
 # Make DIR a run folder: ngspice reads ./.spiceinit (one thread, the kit's
@@ -74,15 +88,17 @@ proc bench::rundir {dir} {
 # BODY holds the instances and sources; PROBES the vectors to write to
 # NAME.txt. TSTOP is the end of a .tran with 5 ps steps, or "op" for
 # an operating point. The DUT supplies are the caller's (one source per
-# copy, so each copy's energy can be read).
+# copy, so each copy's energy can be read); the driving cells have their
+# own (vdrv). NETLIST may be the kit's own cell netlist, included once.
 proc bench::deck {dir name corner netlist body tstop probes} {
     set kit [kit]
     if {![file readable $netlist]} { fail "$netlist: cannot read the netlist" }
+    set kitcells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set fh [open [file join $dir $name.sp] w]
     puts $fh "* $name"
     puts $fh ".lib cornerMOSlv.lib [dict get $corner mos]"
-    puts $fh ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    puts $fh ".include [file normalize $netlist]"
+    puts $fh ".include $kitcells"
+    if {[file normalize $netlist] ne [file normalize $kitcells]} { puts $fh ".include [file normalize $netlist]" }
     puts $fh ".temp [dict get $corner temp]"
     puts $fh "vdrv vdrv 0 [dict get $corner vdd]"
     puts $fh "vss vss 0 0"
@@ -215,9 +231,11 @@ proc bench::integ {w v t0 t1} {
 
 # Driving cell: the kit inverter from node IN to OUT, with a tuned
 # capacitance C (farad) on OUT; on the driver supply, so its current
-# never counts as the DUT's.
-proc bench::driver {name in out c} {
+# never counts as the DUT's. The kit's inverters are 1.2 V cells: they
+# drive pins that swing to VDD only.
+proc bench::driver {name in out c {supply VDD}} {
     variable driver
+    if {$supply ne "VDD"} { fail "no driving cell for a pin on $supply" }
     return "x$name $out $in vdrv vss $driver\nc$name $out vss $c"
 }
 

@@ -1,8 +1,13 @@
 # Test CELL.datasheet, second half (tests/same_as_committed.tcl compares
-# the page and the picture with the committed ones): the page is complete
-# and shows a small PNG picture.
+# the page and the picture with the committed ones): the page of any cell
+# is complete and shows a small PNG picture.
 #
 #   tclsh tests/datasheet_check.tcl PAGE.md PICTURE.png
+#
+# Complete: every section; every table's rows as wide as its head; a
+# number in every figure cell of the table beside the kit cell, an area
+# row among them; in "Other measured figures" a number or "not measured".
+if {[llength $argv] != 2} { puts stderr "usage: tclsh tests/datasheet_check.tcl PAGE.md PICTURE.png"; exit 2 }
 lassign $argv page png
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
@@ -12,23 +17,66 @@ proc slurp {f {binary 0}} {
     if {$binary} { fconfigure $fh -translation binary } else { fconfigure $fh -encoding utf-8 }
     set t [read $fh]; close $fh; return $t
 }
+proc cells {l} { lmap c [split [string range [string trim $l] 1 end-1] |] { string trim $c } }
 
 set md [slurp $page]
 if {$md eq ""} { bad "$page: not written" }
+set lines [split $md \n]
 
-# complete: every section, a number in every cell of the figure table
-foreach h {"## Function" "## Pins" "## Size" "## Figures beside"} {
-    if {[string first $h $md] < 0} { bad "no section '$h'" }
+foreach h {"## Function" "## Pins" "## Size" "## Figures beside "} {
+    if {[lsearch -glob $lines "$h*"] < 0} { bad "no section '$h'" }
 }
-foreach label {area "CLK->Q, Q rising" "CLK->Q, Q falling" "setup (" "hold (" "setup + hold" "energy per cycle" "leakage"} {
-    set rows [lsearch -all -inline -glob [split $md \n] "| $label*"]
-    if {[llength $rows] != 1} { bad "figure table: want one row '$label', found [llength $rows]"; continue }
-    set cells [lrange [split [string trim [lindex $rows 0] "| "] |] 1 end-1]
-    if {[llength $cells] < 2} { bad "row '$label': no figures" }
-    foreach c $cells {
-        if {![string is double -strict [string trim $c]]} { bad "row '$label': '[string trim $c]' is not a number" }
+
+# the tables: {first-line-number head rows}
+set tables {}
+set n 0; set in 0
+foreach l $lines {
+    incr n
+    if {[string index $l 0] ne "|"} { set in 0; continue }
+    if {!$in} { lappend tables [list $n [cells $l] {}]; set in 1; continue }
+    if {[regexp {^\|(---\|)+$} $l]} continue
+    lset tables end 2 [concat [lindex $tables end 2] [list [list $n [cells $l]]]]
+}
+foreach t $tables {
+    lassign $t at head rows
+    if {![llength $rows]} { bad "$page:$at: a table without rows" }
+    foreach r $rows {
+        if {[llength [lindex $r 1]] != [llength $head]} { bad "$page:[lindex $r 0]: [llength [lindex $r 1]] cells, the head has [llength $head]" }
     }
 }
+
+# the figure tables: the first after "## Figures beside", and the one
+# after "Other measured figures" (if any)
+proc table_after {pattern} {
+    global lines tables
+    set i [lsearch -glob $lines $pattern]
+    if {$i < 0} { return "" }
+    foreach t $tables { if {[lindex $t 0] > $i + 1} { return $t } }
+    return ""
+}
+proc figure_cells {t allow} {
+    global page
+    set labels {}
+    foreach r [lindex $t 2] {
+        lassign $r n c
+        lappend labels [lindex $c 0]
+        foreach v [lrange $c 1 end-1] {
+            if {![string is double -strict $v] && $v ni $allow} { bad "$page:$n: '[lindex $c 0]': '$v' is not a number" }
+        }
+    }
+    return $labels
+}
+set main [table_after "## Figures beside *"]
+if {$main eq ""} {
+    bad "no figure table beside the kit cell"
+} else {
+    if {[lindex $main 1 0] ne "Figure" || [lindex $main 1 end] ne "Unit" || [llength [lindex $main 1]] < 4} {
+        bad "$page:[lindex $main 0]: figure table head '[lindex $main 1]'"
+    }
+    if {"area" ni [figure_cells $main {}]} { bad "figure table: no area row" }
+}
+set other [table_after "Other measured figures*"]
+if {$other ne ""} { figure_cells $other {{not measured}} }
 
 # the picture: linked by the name it is committed under, a PNG, small
 set name [file rootname [file tail $page]].png

@@ -1,14 +1,16 @@
 # Test lef.openroad: OpenROAD reads the library LEF beside the kit's tech
 # LEF (alone, and after the kit's stdcell LEF as the flow reads them) with
-# no warning, and every cell's macro is a core cell on CoreSite with the
-# pins of its CDL, power pins SHAPE ABUTMENT, and obstructions.
+# no warning, and every cell's macro is a core cell on its declared site
+# with the pins of its CDL, power pins SHAPE ABUTMENT, and obstructions.
 #
-#   tclsh tests/lef_openroad.tcl RUN_DIR TECH.lef STDCELL.lef LIB.lef CELL=CDL...
+#   tclsh tests/lef_openroad.tcl RUN_DIR TECH.lef STDCELL.lef LIB.lef CELLDIR
 #
-# Pin directions and uses come from the CDL's *.PININFO (I O B); VDD* pins
-# are POWER, VSS* pins GROUND, the rest SIGNAL.
-lassign $argv run tech stdcell lef
-set cells [lrange $argv 4 end]
+# Pin directions come from the CDL's *.PININFO (I O B), uses from the
+# declaration: its supplies POWER or GROUND by pg_type, the rest SIGNAL.
+lassign $argv run tech stdcell lef celldir
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require vulpes_decl
+set cells [decl::cells $celldir]
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
 
@@ -17,21 +19,15 @@ source [file join [file dirname [info script]] .. flow lef_read.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # expected pins: name -> {io sig}
-proc expected_pins {cdl cell} {
+proc expected_pins {d} {
     set pins {}
-    foreach l [split [slurp $cdl] \n] {
-        if {[regexp -nocase {^\*\.PININFO\s+(.*)$} [string trim $l] -> rest]} {
-            foreach p $rest {
-                regexp {^([^:]+):([IOB])$} $p -> pin d
-                set io [dict get {I INPUT O OUTPUT B INOUT} $d]
-                set sig SIGNAL
-                if {[string match VDD* $pin]} { set sig POWER }
-                if {[string match VSS* $pin]} { set sig GROUND }
-                dict set pins $pin [list $io $sig]
-            }
+    dict for {pin io} [dict get $d dir] {
+        set sig SIGNAL
+        if {[dict exists $d supplies $pin]} {
+            set sig [expr {[dict get $d supplies $pin] eq "primary_ground" ? "GROUND" : "POWER"}]
         }
+        dict set pins $pin [list [dict get {I INPUT O OUTPUT B INOUT} $io] $sig]
     }
-    if {![dict size $pins]} { puts "FAIL: $cdl: no *.PININFO for $cell"; exit 1 }
     return $pins
 }
 
@@ -55,8 +51,7 @@ foreach {tag files} [list alone [list $tech $lef] after_kit [list $tech $stdcell
 
 # 2. what OpenROAD made of each macro
 set script "read_lef [file normalize $tech]\nread_lef [file normalize $lef]\n"
-foreach cd $cells {
-    lassign [split $cd =] cell
+foreach cell $cells {
     append script [string map [list @C $cell] {
         set m [[ord::get_db] findMaster @C]
         if {$m eq "NULL" || $m eq ""} { puts "MACRO @C missing" } else {
@@ -73,15 +68,17 @@ set log [file join $run macros.log]
 catch {exec {*}$or_cmd << $script > $log 2>@1}
 set facts [slurp $log]
 
-foreach cd $cells {
-    lassign [split $cd =] cell cdl
-    set want [expected_pins $cdl $cell]
+foreach cell $cells {
+    if {[catch {decl::load $celldir $cell} d]} { bad $d; continue }
+    set want [expected_pins $d]
+    lassign [decl::site [dict get $d site]] site_w site_h
     if {![regexp -line "^MACRO $cell (\\S+) (\\S+) (\\d+) (\\d+) (\\d+) (\\d+) (\\d+)$" $facts -> type site w h sw sh obs]} {
         bad "$cell: OpenROAD has no macro $cell"; continue
     }
     puts "$cell: $type $site [expr {$w/1000.0}] x [expr {$h/1000.0}] um, site [expr {$sw/1000.0}] x [expr {$sh/1000.0}], $obs obstructions"
     if {$type ne "CORE"} { bad "$cell: class $type, not CORE" }
-    if {$site ne "CoreSite"} { bad "$cell: site $site, not CoreSite" }
+    if {$site ne [dict get $d site]} { bad "$cell: site $site, not [dict get $d site]" }
+    if {abs($sw / 1000.0 - $site_w) > 1e-6 || abs($sh / 1000.0 - $site_h) > 1e-6} { bad "$cell: site $sw x $sh nm, declared $site_w x $site_h um" }
     if {$site eq "none" || $w <= 0 || $w % $sw} { bad "$cell: width $w nm is not a multiple of the site's $sw" }
     if {$h != $sh} { bad "$cell: height $h nm is not the site's $sh" }
     if {$obs == 0} { bad "$cell: no obstructions" }

@@ -1,21 +1,26 @@
-# OpenSTA reads each Liberty file with no warning and finds the cells.
+# OpenSTA reads each Liberty file with no warning and finds every cell of
+# CELLDIR in it.
 #
-#   tclsh tests/liberty_sta_read.tcl RUNDIR LIB...
+#   tclsh tests/liberty_sta_read.tcl RUNDIR CELLDIR LIB...
 #
 # Every line OpenSTA prints is shown; any 'Warning' or 'Error' fails.
-
-if {[llength $argv] < 2} {
-    puts stderr "usage: tclsh tests/liberty_sta_read.tcl RUNDIR LIB..."
+lappend auto_path [file join [file dirname [info script]] .. tcl]
+package require vulpes_decl
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh tests/liberty_sta_read.tcl RUNDIR CELLDIR LIB..."
     exit 2
 }
-set libs [lassign $argv dir]
+set libs [lassign $argv dir celldir]
+set cells [decl::cells $celldir]
 file mkdir $dir
 set script [file join $dir read.sta]
 set fh [open $script w]
 foreach lib $libs {
     set name [file rootname [file tail $lib]]
     puts $fh "read_liberty [file normalize $lib]"
-    puts $fh "puts \"cells of $name: \[llength \[get_lib_cells $name/*\]\] (dtsaff_1: \[llength \[get_lib_cells -quiet $name/dtsaff_1\]\])\""
+    foreach c $cells {
+        puts $fh "puts \"$name/$c: \[llength \[get_lib_cells -quiet $name/$c\]\]\""
+    }
 }
 close $fh
 set rc [catch {exec sta -no_init -no_splash -exit $script 2>@1} out]
@@ -27,7 +32,9 @@ foreach l [split $out \n] {
 }
 foreach lib $libs {
     set name [file rootname [file tail $lib]]
-    if {![regexp "cells of $name: \\d+ \\(dtsaff_1: 1\\)" $out]} { puts "FAIL: $name has no dtsaff_1"; set ok 0 }
+    foreach c $cells {
+        if {![regexp -line "^$name/$c: 1$" $out]} { puts "FAIL: OpenSTA finds no $c in $name"; set ok 0 }
+    }
 }
 puts [expr {$ok ? "PASS" : "FAIL"}]
 exit [expr {!$ok}]

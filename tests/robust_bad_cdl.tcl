@@ -1,17 +1,18 @@
 # Test robust.bad_cdl: malformed copies of a cell's CDL, fed to the build
-# through CELL_CDL_DIR, each stop make with an error naming the file and
-# the line, and leave what was built before untouched.
+# through CELL_DIR (beside the cell's own layout source), each stop make
+# with an error naming the file and the line, and leave what was built
+# before untouched.
 #
-#   tclsh tests/robust_bad_cdl.tcl RUN_DIR CELL
+#   tclsh tests/robust_bad_cdl.tcl RUN_DIR CELLDIR CELL
 #
 # Run from the repository root. The build goes to RUN_DIR/build: first the
 # good CDL (its outputs hashed), then each defect.
-lassign $argv run cell
+lassign $argv run celldir cell
 file delete -force $run
 file mkdir $run
 set run [file normalize $run]
 set build [file join $run build]
-set src cells/$cell/$cell.cdl
+set src $celldir/$cell/$cell.cdl
 set targets [list $build/$cell/cdl/checked.cdl $build/$cell/schem/netlist.spice]
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
@@ -21,7 +22,7 @@ proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc make_targets {celldir} {
     global build targets
     foreach v {MAKEFLAGS MFLAGS MAKELEVEL} { unset -nocomplain ::env($v) }
-    set rc [catch {exec make BUILD=$build CELL_CDL_DIR=$celldir {*}$targets 2>@1} out]
+    set rc [catch {exec make BUILD=$build CELL_DIR=$celldir {*}$targets 2>@1} out]
     return [list $rc $out]
 }
 
@@ -76,7 +77,7 @@ dict set defects unsupported_element [list $l [expr {$m1 + 2}]]
 dict set defects empty_file [list {} {0 1}]
 
 # 1. the good netlist builds
-lassign [make_targets cells] rc out
+lassign [make_targets $celldir] rc out
 if {$rc} { puts "$out\nFAIL: the good $src does not build"; exit 1 }
 set before [digest]
 
@@ -85,6 +86,7 @@ dict for {name spec} $defects {
     lassign $spec text where
     set dir [file join $run cdl $name]
     file mkdir [file join $dir $cell]
+    file copy -force [file join $celldir $cell $cell.tcl] [file join $dir $cell]
     set f [file join $dir $cell $cell.cdl]
     set fh [open $f w]; puts -nonewline $fh [join $text \n][expr {[llength $text] ? "\n" : ""}]; close $fh
     lassign [make_targets $dir] rc out

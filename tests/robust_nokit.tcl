@@ -2,10 +2,10 @@
 # tools, unset) the flow and the tools that read the kit stop with an
 # error saying "nokit: ...", and build nothing.
 #
-#   tclsh tests/robust_nokit.tcl RUN_DIR PYTHON
+#   tclsh tests/robust_nokit.tcl RUN_DIR PYTHON CELLDIR CELL
 #
 # Run from the repository root.
-lassign $argv run python
+lassign $argv run python celldir cell
 file delete -force $run
 set empty [file normalize [file join $run empty-kit]]
 set build [file normalize [file join $run build]]
@@ -36,13 +36,15 @@ proc expect_nokit {what env cmd} {
 expect_nokit "make gds" [list set $empty] [list make BUILD=$build PDK_ROOT=$empty gds]
 expect_nokit "make (all)" [list set $empty] [list make BUILD=$build PDK_ROOT=$empty]
 # the ngspice benches read $PDK_ROOT themselves
+set cdl [file join $celldir $cell $cell.cdl]
 foreach e [list [list set $empty] unset] {
-    expect_nokit "sim/decide.tcl" $e [list tclsh sim/decide.tcl cells/dtsaff_1/dtsaff_1.cdl typ [file join $build decide]]
+    expect_nokit "char/char.tcl" $e [list tclsh char/char.tcl $cdl $celldir $cell typ [file join $build char]]
+    expect_nokit "char/char.tcl -kit" $e [list tclsh char/char.tcl -kit nokit_cell typ [file join $build kitchar]]
 }
 # tools handed a kit file by make
-expect_nokit "flow/abut.py" [list set $empty] [list $python flow/abut.py dtsaff_1 cells/dtsaff_1/dtsaff_1.cdl \
+expect_nokit "flow/abut.py" [list set $empty] [list $python flow/abut.py $cell $cdl \
     [file join $empty ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds] [file join $build abut.gds]]
-expect_nokit "flow/png.py" [list set $empty] [list $python flow/png.py dtsaff_1 cells/dtsaff_1/dtsaff_1.cdl \
-    [file join $empty ihp-sg13g2 libs.tech klayout tech sg13g2.lyp] [file join $build dtsaff_1.png]]
+expect_nokit "flow/png.py" [list set $empty] [list $python flow/png.py $cell $cdl \
+    [file join $empty ihp-sg13g2 libs.tech klayout tech sg13g2.lyp] [file join $build $cell.png]]
 if {$errors} { puts "$errors fault(s)"; exit 1 }
 puts "every run without the kit stopped with nokit"

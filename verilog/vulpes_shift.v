@@ -1,62 +1,42 @@
-// vulpes-shift: Verilog models of the library's cells, in the style of the
-// kit's sg13g2_stdcell.v. Path delays and timing-check limits are
-// placeholders (0.0): the SDF written from the Liberty gives the numbers.
+// Verilog models of the cells of Liberty library vulpes_shift_typ_1p20V_25C, written by
+// flow/verilog.tcl from that Liberty: do not edit. Path delays and
+// timing-check limits are the Liberty's at input transition 0.1740 ns
+// and output load 0.0234 pF.
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
-// Decision of a sense amplifier on digital inputs: 1 when INP is high and
-// INN low, 0 for the reverse, X when the two are equal (no differential
-// input: a real sense amplifier resolves that either way).
-`ifdef _udp_def_vulpes_sa_sign_
-`else
-`define _udp_def_vulpes_sa_sign_
-primitive vulpes_sa_sign (d, inp, inn);
-	output d;
-	input inp, inn;
-
-	table
-		1 0 : 1;
-		0 1 : 0;
-		0 0 : x;
-		1 1 : x;
-	endtable
-endprimitive
-`endif
-
-// Positive-edge register; any change of the notifier v (a timing-check
-// violation) makes the state X.
 `ifdef _udp_def_vulpes_dff_
 `else
 `define _udp_def_vulpes_dff_
-primitive vulpes_dff (q, v, clk, d);
+primitive vulpes_dff (q, v, c, d, r, s);
 	output q;
 	reg q;
-	input v, clk, d;
+	input v, c, d, r, s;
 
 	table
-		*  ?    ? : ? : x;
-		? (01)  0 : ? : 0;
-		? (01)  1 : ? : 1;
-		? (x1)  0 : ? : 0;
-		? (x1)  1 : ? : 1;
-		? (0x)  0 : 0 : 0;
-		? (0x)  1 : 1 : 1;
-		? (?0)  ? : ? : -;
-		? (1x)  ? : ? : -;
-		?  ?    * : ? : -;
+	//	v  c    d  r    s    : q : q+
+		*  ?    ?  ?    ?    : ? : x;
+		?  ?    ?  1    0    : ? : 0;
+		?  ?    ?  0    1    : ? : 1;
+		?  ?    ?  1    1    : ? : x;
+		?  ?    ? (?0)  0    : ? : -;
+		?  ?    ?  0   (?0)  : ? : -;
+		?  ?    ? (?x)  0    : 0 : -;
+		?  ?    ?  0   (?x)  : 1 : -;
+		? (01)  0  0    0    : ? : 0;
+		? (01)  1  0    0    : ? : 1;
+		? (0x)  0  0    0    : 0 : -;
+		? (0x)  1  0    0    : 1 : -;
+		? (x1)  0  0    0    : 0 : -;
+		? (x1)  1  0    0    : 1 : -;
+		? (?0)  ?  0    0    : ? : -;
+		? (1x)  ?  0    0    : ? : -;
+		?  ?    *  ?    ?    : ? : -;
 	endtable
 endprimitive
 `endif
 
-// type: dtsaff
 `celldefine
-//*****************************************************************
-//   technology       : SG13G2
-//   module name      : dtsaff_1
-//   cell_description : Double-tail sense-amplifier flip-flop: Q takes
-//                      sign(INP-INN) at the rising edge of CLK, QN = !Q.
-//*****************************************************************
-
 module dtsaff_1 (INP, INN, CLK, Q, QN);
 
 	output Q, QN;
@@ -65,23 +45,41 @@ module dtsaff_1 (INP, INN, CLK, Q, QN);
 	wire delayed_INP, delayed_INN, delayed_CLK;
 
 	// Function
-	wire int_fwire_D, int_fwire_IQ;
-
-	vulpes_sa_sign (int_fwire_D, delayed_INP, delayed_INN);
-	vulpes_dff (int_fwire_IQ, notifier, delayed_CLK, int_fwire_D);
+	wire int_fwire_IQ, int_fwire_IQN;
+	vulpes_dff (int_fwire_IQ, notifier, delayed_CLK, delayed_INP, 1'b0, 1'b0);
+	not (int_fwire_IQN, int_fwire_IQ);
 	buf (Q, int_fwire_IQ);
-	not (QN, int_fwire_IQ);
+	buf (QN, int_fwire_IQN);
 
 	// Timing
-
 	specify
-		(posedge CLK => (Q : INP)) = (0.0,0.0);
-		(posedge CLK => (QN : INN)) = (0.0,0.0);
-		$setuphold (posedge CLK, posedge INP, 0.0, 0.0, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, negedge INP, 0.0, 0.0, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, posedge INN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_INN);
-		$setuphold (posedge CLK, negedge INN, 0.0, 0.0, notifier,,, delayed_CLK, delayed_INN);
+		(posedge CLK => (Q +: INP)) = (0.6259, 0.4633);
+		(posedge CLK => (QN -: INP)) = (0.6231, 0.4541);
+		$setuphold (posedge CLK, posedge INP, -0.0918, 0.2214, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, negedge INP, -0.1039, 0.2302, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, posedge INN, -0.0954, 0.2221, notifier,,, delayed_CLK, delayed_INN);
+		$setuphold (posedge CLK, negedge INN, -0.1004, 0.2294, notifier,,, delayed_CLK, delayed_INN);
+		$width (posedge CLK, 0.2419, 0, notifier);
+		$width (negedge CLK, 0.1751, 0, notifier);
 	endspecify
+endmodule
+`endcelldefine
 
+`celldefine
+module isolo_1 (A, ISO, X);
+
+	output X;
+	input A, ISO;
+
+	// Function
+	wire int_fwire_0;
+	not (int_fwire_0, ISO);
+	and (X, A, int_fwire_0);
+
+	// Timing
+	specify
+		(A +=> X) = (0.1992, 0.1778);
+		(ISO -=> X) = (0.2844, 0.2366);
+	endspecify
 endmodule
 `endcelldefine

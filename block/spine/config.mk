@@ -15,13 +15,17 @@ export CLOCK_PERIOD  = 2.5
 # the same in ps for ABC (the platform's SDC parser reads literals only)
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
-# project cell dtsaff_1: views from the repository and the build
+# The project cells the RTL instantiates, CELL:COUNT (the block tests
+# require each in the routed block, every instance connected)
+VULPES_CELLS = dtsaff_1:8 isolo_1:8
+# their views from the repository and the build
 export ADDITIONAL_LEFS      = $(VULPES_ROOT)/lef/vulpes_shift.lef
 export ADDITIONAL_TYP_LIBS  = $(VULPES_ROOT)/lib/vulpes_shift_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(VULPES_ROOT)/lib/vulpes_shift_slow_1p08V_125C.lib
-export ADDITIONAL_GDS       = $(VULPES_BUILD)/dtsaff_1/dtsaff_1.gds
-# only the RTL instances may place it
-export DONT_USE_CELLS += dtsaff_1
+export ADDITIONAL_FAST_LIBS = $(VULPES_ROOT)/lib/vulpes_shift_fast_1p32V_m40C.lib
+export ADDITIONAL_GDS       = $(foreach c,$(VULPES_CELLS),$(VULPES_BUILD)/$(word 1,$(subst :, ,$(c)))/$(word 1,$(subst :, ,$(c))).gds)
+# only the RTL instances may place them
+export DONT_USE_CELLS += $(foreach c,$(VULPES_CELLS),$(word 1,$(subst :, ,$(c))))
 
 # The stock power grid needs a die of about 200 um; a small core inside it
 # leaves the rest free for the kit's Activ and metal fill, which the chip

@@ -17,6 +17,44 @@
 # Metal2 and Metal3 keep 0.45 um from the rails, where a block's power
 # grid drops its via stacks.
 package require vulpes_layout
+vs::cell dtsaff_1 {
+    title     "Double-tail sense-amplifier flip-flop"
+    kind      flipflop
+    site      CoreSite
+    supplies  {VDD primary_power VSS primary_ground}
+    pins {
+        INP {VDD "positive input of the sense amplifier"}
+        INN {VDD "negative input of the sense amplifier"}
+        CLK {VDD "clock: samples at the rising edge, resets the sense amplifier while low"}
+        Q   {VDD "sign(INP - INN) taken at the last rising edge of CLK"}
+        QN  {VDD "complement of Q"}
+    }
+    function   {Q IQ QN IQN}
+    ff         {IQ IQN clocked_on CLK next_state INP}
+    complement {INN INP}
+    sense      {INP INN}
+    compare    {sg13g2_dfrbp_1 {INP D CLK CLK Q Q QN Q_N}}
+    footprint  dtsaff
+    description {
+A clocked differential input: at the rising edge of CLK the double-tail
+latch-type sense amplifier decides the sign of INP - INN, and an SR latch
+holds the decision on Q (QN its complement) until the next rising edge.
+While CLK is low the sense amplifier resets (its outputs are clamped low)
+and the latch keeps Q. In a digital block INN is the inverse of INP and the
+cell stores INP, as its Liberty and Verilog models say. Driven with analog
+levels it decides the sign of INP - INN: without mismatch it resolves
++-1 mV at a 0.9 V common mode (the decision bench); its offset is not
+measured yet. With CLK held high and the data changed after the edge, the
+Di node left floating drifts and half turns on a clamp against the latch:
+the cell then draws microamperes, which its leakage figure averages in.
+    }
+    truth {
+        {"INP - INN" CLK "Q next" "QN next"}
+        {"> 0" rise 1 0}
+        {"< 0" rise 0 1}
+        {any "0, 1, fall" Q QN}
+    }
+}
 vs::begin dtsaff_1 39 0.435
 set C 35
 

@@ -9,7 +9,9 @@
 # the two bands, E and F over the pMOS contacts; long nets rise on Metal2
 # (vs::up) to Metal3 lines (vs::m3).
 #
-# A cell source reads like a floorplan:
+# A cell source opens with its declaration (tcl/vulpes/decl.tcl), which
+# the layout build ignores, and reads like a floorplan:
+#   vs::cell dtsaff_1 {...}
 #   vs::begin dtsaff_1 39 0.435           ;# width in sites, slot 0
 #   vs::fet nmos 4 0.74 1                 ;# devices
 #   vs::to_vss 8 0.3                      ;# wires
@@ -35,6 +37,9 @@ namespace eval vs {
     variable X0 0
     variable pins {}
 }
+
+# The declaration is for the other steps (decl::read); here it only names the cell.
+proc vs::cell {name body} { variable declared $name }
 
 proc vs::x {s} { variable X0; variable PITCH; return [expr {$X0 + $PITCH*$s}] }
 proc vs::band {b} { variable BAND; return [dict get $BAND $b] }
@@ -76,16 +81,41 @@ proc vs::rails {} {
     }
 }
 
+# The kit generator's lv transistor TYPE, W wide with NF gates, without
+# its vias; returns the cell's name.
+proc vs::device {type w nf} {
+    magic::gencell_makecell sg13g2::sg13_lv_$type w $w l 0.13 nf $nf m 1 \
+        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+}
+
 # A transistor strip from the kit's generator: NF gates, first contact
 # at SLOT, contacts on every even slot after it.
 proc vs::fet {type slot w nf} {
     variable NBOT; variable PTOP
-    set dev [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l 0.13 nf $nf m 1 \
-        guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+    vs::fet_edge $type $slot $w $nf [expr {$type eq "nmos" ? $NBOT : $PTOP}]
+}
+
+# A transistor strip like vs::fet whose outer edge is at EDGE instead of
+# the row's (nMOS bottom, pMOS top): a device wider than the row allows,
+# reaching towards the taps under the rail (its gate keeps 0.33 from them,
+# pSD.i and pSD.j).
+proc vs::fet_edge {type slot w nf edge} {
+    set dev [vs::device $type $w $nf]
     set xc [vs::x [expr {$slot + $nf}]]
-    set yc [expr {$type eq "nmos" ? $NBOT + $w/2.0 : $PTOP - $w/2.0}]
+    set yc [expr {$type eq "nmos" ? $edge + $w/2.0 : $edge - $w/2.0}]
     box values $xc $yc $xc $yc
     getcell $dev child 0 0 parent [format %.3f $xc] [format %.3f $yc]
+}
+
+# A transistor from the kit's generator turned a quarter (gate horizontal,
+# source and drain contacts below and above it), centred at X Y: for a
+# small device that has no slot of its own in a row. Its contacts' Metal1
+# is below the minimum area: the caller extends it.
+proc vs::fet_turned {type x y w} {
+    set dev [vs::device $type $w 1]
+    set x [format %.3f $x]; set y [format %.3f $y]
+    box values $x $y $x $y
+    getcell $dev 90 child 0 0 parent $x $y
 }
 
 # Metal1 over a contact column, from Y1 to Y2 (0.26 wide, as generated).
