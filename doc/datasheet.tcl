@@ -37,8 +37,10 @@ proc fmt {v {name ""}} {
     if {$name eq "area"} { return [format %.2f $v] }
     if {$v == 0} { return 0 }
     set d [expr {2 - int(floor(log10(abs($v))))}]
-    if {$d < 0} { set d 0 }
-    return [format %.${d}f $v]
+    if {$d >= 0} { return [format %.${d}f $v] }
+    # a large value to three significant digits too: 16709587 -> 16700000
+    set p [expr {10 ** -$d}]
+    return [format %.0f [expr {round($v / double($p)) * $p}]]
 }
 proc unit {u} { string map {um2 um\u00b2} $u }
 

@@ -23,7 +23,7 @@ every command stops with `nokit`. The EDA tools are the machine's own
 (Magic 8.3, netgen, KLayout with its Python module in `$PYTHON_EXE`,
 ngspice 45, OpenROAD/OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts in
 `$FLOW_HOME`). KLayout's and Yosys's state goes to `build/.home/`, not
-`HOME`. `make test` runs in about 15 minutes on 8 cores.
+`HOME`. `make test` runs in 33 minutes pinned to 2 cores (62 CPU-minutes; about 15 minutes on 8).
 
 ## Cells
 
@@ -34,8 +34,8 @@ kit's Liberty, its pins named as our cell's.
 
 | Cell | Size (um) | Area (um²) | Delays rise / fall, typ (ns) | Delays rise / fall, slow (ns) | Leakage, typ / slow (pW) |
 |---|---|---|---|---|---|
-| [dtsaff_1](doc/dtsaff_1.md) | 18.72 x 3.78 | 70.76 | CLK->Q 0.626 / 0.463 | CLK->Q 0.971 / 0.710 | 16709587 / 12175569 |
-| sg13g2_dfrbp_1 (kit) | 13.92 x 3.78 | 52.62 | CLK->Q 0.312 / 0.287 | CLK->Q 0.464 / 0.432 | 567 / 2634 |
+| [dtsaff_1](doc/dtsaff_1.md) | 18.72 x 3.78 | 70.76 | CLK->Q 0.626 / 0.463 | CLK->Q 0.971 / 0.710 | 16700000 / 12200000 |
+| sg13g2_dfrbp_1 (kit) | 13.92 x 3.78 | 52.62 | CLK->Q 0.312 / 0.287 | CLK->Q 0.464 / 0.432 | 567 / 2630 |
 | [isolo_1](doc/isolo_1.md) | 2.88 x 3.78 | 10.89 | A->X 0.199 / 0.178; ISO->X 0.284 / 0.237 | A->X 0.290 / 0.258; ISO->X 0.417 / 0.352 | 154 / 786 |
 | sg13g2_and2_1 (kit) | 2.4 x 3.78 | 9.07 | A->X 0.190 / 0.170; ISO->X 0.190 / 0.170 | A->X 0.278 / 0.248; ISO->X 0.278 / 0.248 | 138 / 635 |
 
