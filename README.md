@@ -23,7 +23,7 @@ every command stops with `nokit`. The EDA tools are the machine's own
 (Magic 8.3, netgen, KLayout with its Python module in `$PYTHON_EXE`,
 ngspice 45, OpenROAD/OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts in
 `$FLOW_HOME`). KLayout's and Yosys's state goes to `build/.home/`, not
-`HOME`. `make test` runs in 33 minutes pinned to 2 cores (62 CPU-minutes; about 15 minutes on 8).
+`HOME`. `make test` runs in 33 minutes pinned to 2 cores (62 CPU-minutes; 12.5 minutes on 8).
 
 ## Cells
 
