@@ -200,8 +200,3 @@ proc char::bracket {idx x} {
     set a [lindex $idx $i]; set b [lindex $idx [expr {$i + 1}]]
     list $i [expr {($x - $a) / double($b - $a)}]
 }
-
-# Rows of a nested dict table D (idx1 -> idx2 -> value) as a list of lists.
-proc char::rows {d idx1 idx2} {
-    lmap a $idx1 { lmap b $idx2 { dict get $d $a $b } }
-}
