@@ -1,5 +1,5 @@
 # Make the source of a planted fault: a copy of the cell's two files with
-# the fault's edit applied to the layout source (faults/planted.tcl).
+# the fault's edit applied to the layout source (tests/cases/faults/planted.tcl).
 #
 #   tclsh flow/fault.tcl PLANTED.tcl NAME CELLDIR OUTDIR
 #

@@ -1,9 +1,9 @@
-# Planted faults (faults/planted.tcl): each a copy of a cell's source with
+# Planted faults (tests/cases/faults/planted.tcl): each a copy of a cell's source with
 # one edit, built in $(BUILD)/faults/<fault>/ by the same rules and
 # checked against the cell's true CDL. Each must fail both LVS runners
 # and the extracted simulation against the Verilog model, and a sense
 # amplifier's fault also its decision bench.
-FAULTS := $(shell awk '!/^[ \t]*(\#|$$)/ { print $$1 ":" $$2 }' faults/planted.tcl)
+FAULTS := $(shell awk '!/^[ \t]*(\#|$$)/ { print $$1 ":" $$2 }' tests/cases/faults/planted.tcl)
 fault_dir = $(BUILD)/faults/$(1)
 fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
 
@@ -12,7 +12,7 @@ fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
 # $(call fault_rules,FAULT,CELL)
 define fault_rules
 $(foreach s,$(call fault_steps,$(2)),$(call fault_dir,$(1))/$(2)/$(s)) &: FORCE
-	tclsh flow/fault.tcl faults/planted.tcl $(1) $(CELL_DIR) $(call fault_dir,$(1))/cells
+	tclsh flow/fault.tcl tests/cases/faults/planted.tcl $(1) $(CELL_DIR) $(call fault_dir,$(1))/cells
 	$(MAKE) --no-print-directory BUILD=$(call fault_dir,$(1)) CELL_DIR=$(call fault_dir,$(1))/cells \
 		$(foreach s,$(call fault_steps,$(2)),$(call fault_dir,$(1))/$(2)/$(s))
 

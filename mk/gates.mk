@@ -1,0 +1,11 @@
+# Gate cases (tests/cases/<check>/<case>.case, see tests/gate_case.tcl):
+# each check's limits, a case just inside (must pass) and just past (must
+# fail) on each side. One test per case: gate.<check>.<case>. Its inputs
+# are the files of its folder, the scripts it may run and the built files
+# its "needs" line names.
+GATE_CASES := $(sort $(wildcard tests/cases/*/*.case))
+gate_name  = gate.$(notdir $(patsubst %/,%,$(dir $(1)))).$(basename $(notdir $(1)))
+gate_needs = $(subst @build,$(BUILD),$(shell sed -n 's/^ *needs *{\(.*\)} *$$/\1/p' $(1)))
+GATE_SRC  := tests/gate_case.tcl $(wildcard tests/*.tcl tests/*.py flow/*.tcl flow/*.py sim/*.tcl)
+$(foreach c,$(GATE_CASES),$(eval $(call add_test,$(call gate_name,$(c)),$(c) $(wildcard $(dir $(c))*) $(GATE_SRC) $(call gate_needs,$(c)),\
+	tclsh tests/gate_case.tcl $(c) $(BUILD)/tests/$(call gate_name,$(c)).run $(BUILD))))

@@ -104,7 +104,7 @@ What each step reads, in order:
 `make` then rebuilds the committed views (`lib/`, `lef/`, `verilog/`,
 `doc/`).
 
-A planted fault is one line of `faults/planted.tcl`: `NAME CELL EDIT`,
+A planted fault is one line of `tests/cases/faults/planted.tcl`: `NAME CELL EDIT`,
 EDIT being `{swap_pins P Q}` (the labels of pins P and Q exchanged) or
 `{replace REGEX TEXT}` (the one line of the cell source matching REGEX
 replaced by TEXT). `flow/fault.tcl` applies it to a copy of the cell's
@@ -119,7 +119,7 @@ then fail.
 | `cells/<cell>/<cell>.tcl`, `.cdl` | a cell: Magic Tcl floorplan and hand-written netlist |
 | `tcl/vulpes/layout.tcl` | the layout procedures every cell source uses (rails, taps, devices, gates, wires, pins) |
 | `tcl/vulpes/decl.tcl` | the reader of a cell's declaration (`vs::cell`), for every step |
-| `faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
+| `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `flow/` | Magic build, DRC, extraction and LEF scripts, CDL checker, fault maker, Verilog writer, KLayout abutment and picture scripts |
 | `sim/`, `char/` | equivalence and decision benches, characterisation, Liberty writer, kit reference figures (Tcl driving ngspice) |
 | `lib/`, `lef/`, `verilog/`, `doc/` | the views: Liberty per corner, LEF, Verilog with `specify`, datasheets |
