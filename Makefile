@@ -13,11 +13,12 @@ LIB_V    := verilog/$(LIBNAME).v
 lib_file = lib/$(LIBNAME)_$(corner_lib.$(1)).lib
 
 .SECONDEXPANSION:
+include mk/setup.mk
 include mk/kit.mk
 include mk/test.mk
 include mk/corners.mk
 include mk/cells.mk
-include $(filter-out mk/kit.mk mk/test.mk mk/corners.mk mk/cells.mk,$(sort $(wildcard mk/*.mk)))
+include $(filter-out mk/setup.mk mk/kit.mk mk/test.mk mk/corners.mk mk/cells.mk,$(sort $(wildcard mk/*.mk)))
 
 .PHONY: all gds views test clean
 .DEFAULT_GOAL := all
@@ -25,9 +26,18 @@ all: gds views
 gds: $(foreach c,$(CELLS),$(BUILD)/$(c)/$(c).gds)
 views: $(VIEWS)
 
+# make test runs in stages: first the central cells (every flip-flop with
+# its Liberty arcs) and the routed block, then the rest; a stage runs
+# only when every test of the stages before it passed, and the summary
+# counts what did not run as failed.
+STAGE1 := $(filter $(FLIPFLOPS:%=%.%) liberty.% block.%,$(TESTS))
+STAGE2 := $(filter-out $(STAGE1),$(TESTS))
+STAGES := 1 2
 test:
-	@rm -rf $(BUILD)/tests
-	-@$(MAKE) --no-print-directory -k -j$(NPROC) $(TESTS:%=$(BUILD)/tests/%.result)
+	@rm -rf $(BUILD)/tests && mkdir -p $(BUILD)/tests
+	@$(foreach k,$(STAGES),echo "--- stage $(k): $(words $(STAGE$(k))) tests" && \
+		{ $(MAKE) --no-print-directory -k -j$(NPROC) $(STAGE$(k):%=$(BUILD)/tests/%.result); \
+		  tclsh tests/summary.tcl -stage $(k) $(BUILD)/tests $(STAGE$(k)) || exit 0; } && ) true
 	@tclsh tests/summary.tcl $(BUILD)/tests $(TESTS)
 
 clean:

@@ -35,6 +35,14 @@ set maxslew [lindex $S end]
 
 proc f4 {x} { format %.4f $x }
 proc f6 {x} { format %.6f $x }
+# leakage (pW): 6 significant digits, at most 3 decimals; the digits past
+# them are the operating point's numerical noise, which differs by host
+proc leak {x} {
+    if {$x == 0} { return 0.000 }
+    set e [expr {int(floor(log10(abs($x))))}]
+    set q [expr {pow(10, $e - 5)}]
+    format %.[expr {max(0, min(3, 5 - $e))}]f [expr {round($x / $q) * $q}]
+}
 
 # values ("a, b", "c, d") of a nested dict d1 -> d2 -> value
 proc table2 {d idx1 idx2 fmt} {
@@ -105,10 +113,10 @@ set leak [dict get $m leakage]
 set sum 0.0
 foreach l $leak { set sum [expr {$sum + [lindex $l 1]}] }
 set leak_mean [expr {$sum / [llength $leak]}]
-lappend out "    cell_leakage_power : [format %.3f $leak_mean];"
+lappend out "    cell_leakage_power : [leak $leak_mean];"
 foreach l $leak {
     lassign $l when v
-    lappend out "    leakage_power () {\n      when : \"$when\";\n      value : [format %.3f $v];\n    }"
+    lappend out "    leakage_power () {\n      when : \"$when\";\n      value : [leak $v];\n    }"
 }
 if {[dict exists $cell ff]} {
     set ff [dict get $cell ff]
@@ -201,7 +209,7 @@ set fh [open [file join $dir figures.tsv.tmp] w]
 puts $fh "name\tvalue\tunit"
 dict for {k vu} [dict get $m figures] { puts $fh [join [list $k {*}$vu] \t] }
 puts $fh "area\t[format %.2f $area]\tum2"
-puts $fh "leakage\t[format %.3f $leak_mean]\tpW"
+puts $fh "leakage\t[leak $leak_mean]\tpW"
 foreach p [decl::inputs $cell] {
     set r [dict get $m cap $p rise]; set fl [dict get $m cap $p fall]
     puts $fh "cap_$p\t[f6 [expr {($r + $fl) / 2}]]\tpF"

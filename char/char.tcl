@@ -1,13 +1,18 @@
 # Characterise one cell at one corner with ngspice, from its declaration.
 #
 #   tclsh char/char.tcl NETLIST CELLDIR CELL CORNER RUNDIR
-#   tclsh char/char.tcl -kit KITCELL CORNER RUNDIR
+#   tclsh char/char.tcl -kit KITCELL CORNER RUNDIR ?NETLIST?
 #
 # The first form characterises a cell of CELLDIR on NETLIST (its extracted
-# netlist); the second runs the same benches on a kit cell's own spice
-# netlist, declared from the kit's CDL and Liberty (char::kit_decl), for the
-# comparison in the datasheet. Decks run in RUNDIR (at most CHAR_JOBS side
-# by side). Writes RUNDIR/measured.tcl, a dict (ns, pF, pJ, pW):
+# netlist); the second runs the same benches on a kit cell, declared from
+# the kit's CDL and Liberty (char::kit_decl): on the kit's own spice
+# netlist, for the comparison in the datasheet, or on NETLIST, the Magic
+# extraction of the kit's layout of it, for the kit findings. Every deck
+# includes the kit's spice netlist (the driving cells), where the cell's
+# name is taken (ngspice keeps the first of two definitions), so the
+# extracted cell is renamed KITCELL_layout in a copy in RUNDIR. Decks run
+# in RUNDIR (at most CHAR_JOBS side by side). Writes RUNDIR/measured.tcl,
+# a dict (ns, pF, pJ, pW):
 #   corner       the corner (bench::corner)
 #   cell         the declaration (decl::load)
 #   arcs         list of dicts: from PIN to PIN type TIMING_TYPE
@@ -35,18 +40,29 @@ set here [file dirname [info script]]
 source [file join $here common.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh char/char.tcl NETLIST CELLDIR CELL CORNER RUNDIR | -kit KITCELL CORNER RUNDIR"
+    puts stderr "usage: tclsh char/char.tcl NETLIST CELLDIR CELL CORNER RUNDIR | -kit KITCELL CORNER RUNDIR ?NETLIST?"
     exit 2
 }
 if {[lindex $argv 0] eq "-kit"} {
-    if {[llength $argv] != 4} usage
-    lassign $argv - name cname dir
+    if {[llength $argv] ni {4 5}} usage
+    lassign $argv - name cname dir layout
     set kit [bench::kit]
     set netlist [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set corner [bench::corner $cname]
     set lib [file join $kit libs.ref sg13g2_stdcell lib sg13g2_stdcell_[dict get $corner lib].lib]
     if {[catch {char::kit_decl [file join $kit libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl] $lib $name} cell]} {
         bench::fail $cell
+    }
+    if {$layout ne ""} {
+        if {[catch {open $layout} fh]} { bench::fail "$layout: cannot read the netlist" }
+        set text [read $fh]; close $fh
+        if {[regsub -line -nocase "^(\\.subckt\\s+)${name}(\\s)" $text "\\1${name}_layout\\2" text] != 1} {
+            bench::fail "$layout: no .subckt $name"
+        }
+        file mkdir $dir
+        set netlist [file join $dir ${name}_layout.spice]
+        set fh [open $netlist w]; puts -nonewline $fh $text; close $fh
+        dict set cell subckt ${name}_layout
     }
     set char::cell $cell
 } else {

@@ -32,6 +32,7 @@ proc char::comb_arcs {} {
         foreach p [decl::support $f] {
             if {$p ni $ins} { bench::fail "[dict get $cell src]: function of $o reads $p, not an input" }
             set others [lsearch -all -inline -not -exact $ins $p]
+            # side: the first state that lets p through ({} for one input)
             set side ""; set senses {}
             for {set k 0} {$k < (1 << [llength $others])} {incr k} {
                 set v {}
@@ -40,10 +41,10 @@ proc char::comb_arcs {} {
                 set hi [decl::eval_fn $f [dict merge $v [list $p 1]]]
                 set lo [decl::eval_fn $f [dict merge $v [list $p 0]]]
                 if {$hi == $lo} continue
-                if {$side eq ""} { set side $v }
+                if {![llength $senses]} { set side $v }
                 lappend senses [expr {$hi ? "positive_unate" : "negative_unate"}]
             }
-            if {$side eq ""} continue
+            if {![llength $senses]} continue
             set senses [lsort -unique $senses]
             if {[llength $senses] > 1} { bench::fail "$p -> $o is not unate: not supported by char/comb.tcl" }
             lappend arcs [list $p $o [lindex $senses 0] $side]

@@ -17,7 +17,8 @@ namespace eval char {
     variable cons_slews {0.0186 0.174 0.51636 1.263 2.5074}
     # ideal edges that drive the driving cells
     variable edge 30e-12
-    # the cell under test (decl::load), set by char::use
+    # the cell under test (decl::load), set by char::use; the decks
+    # instantiate its subcircuit "subckt" when it has one, else its name
     variable cell {}
 }
 
@@ -29,13 +30,21 @@ proc char::use {celldir name} {
 }
 
 # The declaration of kit cell NAME, from the kit's CDL (pins) and Liberty
-# (functions), for the same benches as ours.
+# (functions; a flip-flop's ff group), for the same benches as ours.
 proc char::kit_decl {cdl lib name} {
     set pi [decl::pininfo $cdl $name]
     set g [liberty::parse [liberty::cell_text $lib $name] $lib]
+    set ffs [liberty::groups $g ff]
     set d [dict create name $name title "kit cell" footprint $name description "" site CoreSite supplies {VDD primary_power VSS primary_ground} \
         ports [dict get $pi ports] dir [dict get $pi dir] compare {} pins {} function {} \
-        kind [expr {[llength [liberty::groups $g ff]] ? "flipflop" : "combinational"}]]
+        kind [expr {[llength $ffs] ? "flipflop" : "combinational"}]]
+    if {[llength $ffs]} {
+        set ff [lindex $ffs 0 1]
+        foreach k {clocked_on next_state clear preset} {
+            if {[liberty::attr [lindex $ffs 0] $k] ne ""} { lappend ff $k [liberty::attr [lindex $ffs 0] $k] }
+        }
+        dict set d ff $ff
+    }
     foreach p [dict get $pi ports] {
         if {$p in {VDD VSS}} continue
         dict set d pins $p [list VDD ""]
@@ -87,7 +96,7 @@ proc char::copy {i corner inputs loads} {
             lappend lines "v[node $p $i] [node $p $i] 0 [bench::supply $corner $p]"
         }
     }
-    lappend lines "x$i $nodes [dict get $cell name]"
+    lappend lines "x$i $nodes [expr {[dict exists $cell subckt] ? [dict get $cell subckt] : [dict get $cell name]}]"
     foreach o [decl::outputs $cell] {
         if {![dict exists $loads $o]} { error "copy $i: no load for $o" }
         lappend lines "c[node $o $i] [node $o $i] vss [num [dict get $loads $o]]"

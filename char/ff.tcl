@@ -26,6 +26,11 @@ namespace eval char {
     # is outside
     variable setup_bracket {-1e-9 1e-9}
     variable hold_bracket {-0.25e-9 1.75e-9}
+    # how far the guard band leaves a table's interpolation below the
+    # constraint at a cell centre (s): within the 5 ps that
+    # tests/constraint_interp.tcl allows on the unsafe side, so that the
+    # table is no more pessimistic than that allows
+    variable gb_allow 3e-12
 }
 
 # progress on stdout: the step and its wall time
@@ -46,11 +51,12 @@ proc char::ff_bracket {kind e sd sc} {
 # interpolation lies below it (the unsafe side). So the constraint is also
 # measured at the centre of every cell of the table, and each index point
 # is raised by the most that any cell it bounds exceeds its interpolation
-# there: the table's interpolation at every centre is then no lower than
-# the measured constraint. SH: ff_setup_hold's answers at the index
-# points. Returns dict {kind e pin sd sc} -> raise (s, >= 0).
+# there, less gb_allow: the table's interpolation at every centre is then
+# at most gb_allow below the measured constraint, and no higher above it
+# than the bend needs. SH: ff_setup_hold's answers at the index points.
+# Returns dict {kind e pin sd sc} -> raise (s, >= 0).
 proc char::ff_guard_band {dir corner netlist sh} {
-    variable cons_slews; variable gb_sh
+    variable cons_slews; variable gb_sh; variable gb_allow
     set gb_sh $sh
     set mids [lmap a [lrange $cons_slews 0 end-1] b [lrange $cons_slews 1 end] { format %.6g [expr {($a + $b) / 2.0}] }]
     set pts {}
@@ -69,7 +75,7 @@ proc char::ff_guard_band {dir corner netlist sh} {
                         if {[dict get $r status] ne "ok"} {
                             bench::fail "$dir: $kind $e at the cell centre ($sd, $sc) ns: [dict get $r status] the bracket"
                         }
-                        set ex [expr {[dict get $r value $p] - [ff_gb_interp $kind $e $p $sd $sc]}]
+                        set ex [expr {[dict get $r value $p] - [ff_gb_interp $kind $e $p $sd $sc] - $gb_allow}]
                         foreach di {0 1} {
                             foreach dj {0 1} {
                                 set k [list $kind $e $p [lindex $cons_slews [expr {$i + $di}]] [lindex $cons_slews [expr {$j + $dj}]]]

@@ -11,8 +11,8 @@
 # "(Liberty)" columns), then each cell's picture DOCDIR/<cell>.png. Links
 # are DOCDIR/..., so DOCDIR is given relative to the README. With -check
 # nothing is written: exit 1 if README.md is not what it would write.
-# A datasheet that does not read as doc/datasheet.tcl writes it stops the
-# script with FILE:LINE.
+# A datasheet that does not read as doc/datasheet.tcl writes it, or a
+# file missing, stops the script with FILE:LINE (exit 2: could not run).
 
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require vulpes_decl
@@ -20,7 +20,7 @@ package require vulpes_decl
 set begin "<!-- cells: written by doc/readme.tcl -->"
 set end "<!-- end cells -->"
 
-proc fail {msg} { puts stderr "readme.tcl: $msg"; exit 1 }
+proc fail {msg} { puts stderr "readme.tcl: $msg"; exit 2 }
 proc slurp {f} {
     if {![file readable $f]} { fail "$f: cannot read" }
     set fh [open $f]; fconfigure $fh -encoding utf-8; set t [read $fh]; close $fh; return $t
@@ -103,50 +103,53 @@ proc delays {d} {
     }] "; "
 }
 
-set rows {}
-set pictures {}
-foreach cell [decl::cells $opt(-celldir)] {
-    set md [file join $opt(-doc) $cell.md]
-    set png [file join $opt(-doc) $cell.png]
-    if {![file exists [file join [file dirname $opt(-readme)] $png]]} { fail "[file join [file dirname $opt(-readme)] $png]: no picture" }
-    set p [page [file join [file dirname $opt(-readme)] $md] $cell]
-    foreach who {ours theirs} name [list "\[$cell\]($md)" "[dict get $p kitcell] (kit)"] size [list [dict get $p size] [dict get $p kitsize]] {
-        set r [list $name $size [dict get $p $who area]]
-        foreach corner $corners { lappend r [delays [dict get $p $who delays $corner]] }
-        lappend r [join [lmap corner $corners { dict get $p $who leak $corner }] " / "]
-        lappend rows "| [join $r { | }] |"
+# any error: could not run (2), never "the table differs" (1)
+if {[catch {
+    set rows {}
+    set pictures {}
+    foreach cell [decl::cells $opt(-celldir)] {
+        set md [file join $opt(-doc) $cell.md]
+        set png [file join $opt(-doc) $cell.png]
+        if {![file exists [file join [file dirname $opt(-readme)] $png]]} { fail "[file join [file dirname $opt(-readme)] $png]: no picture" }
+        set p [page [file join [file dirname $opt(-readme)] $md] $cell]
+        foreach who {ours theirs} name [list "\[$cell\]($md)" "[dict get $p kitcell] (kit)"] size [list [dict get $p size] [dict get $p kitsize]] {
+            set r [list $name $size [dict get $p $who area]]
+            foreach corner $corners { lappend r [delays [dict get $p $who delays $corner]] }
+            lappend r [join [lmap corner $corners { dict get $p $who leak $corner }] " / "]
+            lappend rows "| [join $r { | }] |"
+        }
+        if {[llength $pictures]} { lappend pictures "" }
+        lappend pictures "!\[$cell layout\]($png)"
     }
-    if {[llength $pictures]} { lappend pictures "" }
-    lappend pictures "!\[$cell layout\]($png)"
-}
-if {![llength $rows]} { fail "$opt(-celldir): no cells" }
+    if {![llength $rows]} { fail "$opt(-celldir): no cells" }
 
-set head [list Cell "Size (um)" "Area (um\u00b2)"]
-foreach corner $corners { lappend head "Delays rise / fall, $corner (ns)" }
-lappend head "Leakage, [join $corners { / }] (pW)"
-set block [list $begin \
-    "Figures from each cell's datasheet, at the table point it states: ours from" \
-    "ngspice on the Magic-extracted netlist, the kit cell's beneath it from the" \
-    "kit's Liberty, its pins named as our cell's." \
-    "" \
-    "| [join $head { | }] |" \
-    "|[string repeat {---|} [llength $head]]" \
-    {*}$rows "" {*}$pictures $end]
+    set head [list Cell "Size (um)" "Area (um\u00b2)"]
+    foreach corner $corners { lappend head "Delays rise / fall, $corner (ns)" }
+    lappend head "Leakage, [join $corners { / }] (pW)"
+    set block [list $begin \
+        "Figures from each cell's datasheet, at the table point it states: ours from" \
+        "ngspice on the Magic-extracted netlist, the kit cell's beneath it from the" \
+        "kit's Liberty, its pins named as our cell's." \
+        "" \
+        "| [join $head { | }] |" \
+        "|[string repeat {---|} [llength $head]]" \
+        {*}$rows "" {*}$pictures $end]
 
-set text [slurp $opt(-readme)]
-set lines [split $text \n]
-set b [lsearch -all -exact $lines $begin]
-set e [lsearch -all -exact $lines $end]
-if {[llength $b] != 1 || [llength $e] != 1 || $e < $b} { fail "$opt(-readme): want one line '$begin' and, after it, one '$end'" }
-set new [join [lreplace $lines $b $e {*}[split [join $block \n] \n]] \n]
-if {$check} {
-    if {$new eq $text} { puts "$opt(-readme): cell table up to date"; exit 0 }
-    set a [split $text \n]; set n [split $new \n]
-    set i 0
-    while {[lindex $a $i] eq [lindex $n $i]} { incr i }
-    puts "FAIL $opt(-readme):[expr {$i + 1}]: not what doc/readme.tcl writes:"
-    puts "  README     '[lindex $a $i]'\n  datasheets '[lindex $n $i]'"
-    exit 1
-}
-set fh [open $opt(-readme).tmp w]; fconfigure $fh -encoding utf-8 -translation lf; puts -nonewline $fh $new; close $fh
-file rename -force $opt(-readme).tmp $opt(-readme)
+    set text [slurp $opt(-readme)]
+    set lines [split $text \n]
+    set b [lsearch -all -exact $lines $begin]
+    set e [lsearch -all -exact $lines $end]
+    if {[llength $b] != 1 || [llength $e] != 1 || $e < $b} { fail "$opt(-readme): want one line '$begin' and, after it, one '$end'" }
+    set new [join [lreplace $lines $b $e {*}[split [join $block \n] \n]] \n]
+    if {$check} {
+        if {$new eq $text} { puts "$opt(-readme): cell table up to date"; exit 0 }
+        set a [split $text \n]; set n [split $new \n]
+        set i 0
+        while {[lindex $a $i] eq [lindex $n $i]} { incr i }
+        puts "FAIL $opt(-readme):[expr {$i + 1}]: not what doc/readme.tcl writes:"
+        puts "  README     '[lindex $a $i]'\n  datasheets '[lindex $n $i]'"
+        exit 1
+    }
+    set fh [open $opt(-readme).tmp w]; fconfigure $fh -encoding utf-8 -translation lf; puts -nonewline $fh $new; close $fh
+    file rename -force $opt(-readme).tmp $opt(-readme)
+} err]} { fail $err }

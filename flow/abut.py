@@ -10,7 +10,8 @@
 #   $PYTHON_EXE flow/abut.py CELL CELL.gds KIT.gds OUT.gds
 #
 # The top cell of OUT.gds is CELL_abut. Cells are placed edge to edge on
-# their prBoundary (189/4), which must be 3.78 um tall.
+# their prBoundary (189/4), which must be 3.78 um tall. CELL may be a kit
+# cell copied out of KIT.gds (flow/kit_cell.py): its copy is the one used.
 import os
 import sys
 import klayout.db as db
@@ -37,11 +38,14 @@ def main():
     ly.read(cell_gds)
     if ly.cell(name) is None:
         fail("%s: no cell %s" % (cell_gds, name))
-    # the kit library is merged in; a cell of the same name would clash
+    # the kit library is merged in; a cell of the same name would clash,
+    # unless CELL is that kit cell (the kit's own then stays out)
     for n in NEIGHBOURS:
-        if ly.cell(n) is not None:
+        if n != name and ly.cell(n) is not None:
             fail("%s already holds %s" % (cell_gds, n))
-    ly.read(kit_gds)
+    opt = db.LoadLayoutOptions()
+    opt.cell_conflict_resolution = db.LoadLayoutOptions.SkipNewCell
+    ly.read(kit_gds, opt)
     boundary = ly.layer(189, 4)
 
     def width(n):

@@ -76,38 +76,38 @@ library (vulpes_shift_fast_1p32V_m40C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 41506081.478;
+    cell_leakage_power : 41506100;
     leakage_power () {
       when : "!CLK&!INP&INN&!Q&QN";
-      value : 1260.869;
+      value : 1260.87;
     }
     leakage_power () {
       when : "!CLK&!INP&INN&Q&!QN";
-      value : 1260.869;
+      value : 1260.87;
     }
     leakage_power () {
       when : "!CLK&INP&!INN&!Q&QN";
-      value : 1260.869;
+      value : 1260.87;
     }
     leakage_power () {
       when : "!CLK&INP&!INN&Q&!QN";
-      value : 1260.869;
+      value : 1260.87;
     }
     leakage_power () {
       when : "CLK&!INP&INN&!Q&QN";
-      value : 1281.154;
+      value : 1281.15;
     }
     leakage_power () {
       when : "CLK&!INP&INN&Q&!QN";
-      value : 166020515.760;
+      value : 166021000;
     }
     leakage_power () {
       when : "CLK&INP&!INN&!Q&QN";
-      value : 166020530.280;
+      value : 166020000;
     }
     leakage_power () {
       when : "CLK&INP&!INN&Q&!QN";
-      value : 1281.154;
+      value : 1281.15;
     }
     ff (IQ,IQN) {
       clocked_on : "CLK";
@@ -130,18 +130,18 @@ library (vulpes_shift_fast_1p32V_m40C) {
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0470, -0.0899, -0.1201, -0.1475, -0.1787", \
             "-0.0078, -0.0508, -0.0967, -0.1622, -0.2110", \
-            "0.0879, 0.0587, 0.0393, -0.0487, -0.1730", \
-            "0.3017, 0.3059, 0.3395, 0.2291, -0.0323", \
-            "0.6582, 0.7054, 0.8131, 0.6696, 0.2422");
+            "0.0879, 0.0557, 0.0363, -0.0517, -0.1730", \
+            "0.3017, 0.3029, 0.3365, 0.2261, -0.0323", \
+            "0.6582, 0.7024, 0.8101, 0.6666, 0.2422");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0481, -0.0921, -0.1223, -0.1497, -0.1800", \
             "-0.0176, -0.0606, -0.1074, -0.1698, -0.2187", \
-            "0.0635, 0.0312, 0.0109, -0.0730, -0.1941", \
-            "0.2429, 0.2420, 0.2704, 0.1681, -0.0840", \
-            "0.5425, 0.5806, 0.6792, 0.5502, 0.1385");
+            "0.0635, 0.0293, 0.0078, -0.0760, -0.1941", \
+            "0.2429, 0.2390, 0.2674, 0.1651, -0.0840", \
+            "0.5425, 0.5776, 0.6762, 0.5472, 0.1385");
         }
       }
       timing () {
@@ -150,20 +150,20 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0708, 0.1273, 0.1693, 0.2113, 0.2673", \
-            "0.1138, 0.1762, 0.2397, 0.3091, 0.3787", \
-            "0.1742, 0.2457, 0.3229, 0.4286, 0.5389", \
-            "0.3331, 0.4288, 0.5422, 0.6038, 0.7265", \
-            "0.5956, 0.7239, 0.8881, 0.9281, 0.8207");
+          values ("0.0678, 0.1243, 0.1663, 0.2083, 0.2643", \
+            "0.1108, 0.1732, 0.2367, 0.3061, 0.3757", \
+            "0.1712, 0.2427, 0.3199, 0.4256, 0.5359", \
+            "0.3304, 0.4258, 0.5392, 0.6008, 0.7235", \
+            "0.5952, 0.7209, 0.8851, 0.9251, 0.8207");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0725, 0.1280, 0.1700, 0.2120, 0.2690", \
-            "0.1208, 0.1832, 0.2467, 0.3161, 0.3871", \
-            "0.1969, 0.2696, 0.3478, 0.4501, 0.5580", \
-            "0.3884, 0.4866, 0.6018, 0.6599, 0.7814", \
-            "0.7041, 0.8384, 1.0078, 1.0390, 0.9232");
+          values ("0.0695, 0.1250, 0.1670, 0.2091, 0.2660", \
+            "0.1178, 0.1802, 0.2437, 0.3131, 0.3841", \
+            "0.1940, 0.2666, 0.3448, 0.4471, 0.5550", \
+            "0.3856, 0.4836, 0.5988, 0.6569, 0.7784", \
+            "0.7041, 0.8354, 1.0049, 1.0359, 0.9232");
         }
       }
     }
@@ -183,18 +183,18 @@ library (vulpes_shift_fast_1p32V_m40C) {
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0470, -0.0909, -0.1211, -0.1485, -0.1787", \
             "-0.0108, -0.0538, -0.1007, -0.1632, -0.2120", \
-            "0.0829, 0.0507, 0.0303, -0.0537, -0.1750", \
-            "0.2898, 0.2889, 0.3173, 0.2150, -0.0373", \
-            "0.6352, 0.6734, 0.7720, 0.6429, 0.2312");
+            "0.0829, 0.0487, 0.0273, -0.0567, -0.1750", \
+            "0.2898, 0.2859, 0.3143, 0.2120, -0.0373", \
+            "0.6352, 0.6704, 0.7690, 0.6399, 0.2312");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0480, -0.0911, -0.1213, -0.1487, -0.1800", \
             "-0.0147, -0.0575, -0.1034, -0.1689, -0.2177", \
-            "0.0685, 0.0393, 0.0198, -0.0680, -0.1921", \
-            "0.2548, 0.2590, 0.2926, 0.1822, -0.0790", \
-            "0.5655, 0.6126, 0.7204, 0.5768, 0.1495");
+            "0.0685, 0.0363, 0.0169, -0.0710, -0.1921", \
+            "0.2548, 0.2560, 0.2896, 0.1792, -0.0790", \
+            "0.5655, 0.6096, 0.7174, 0.5738, 0.1495");
         }
       }
       timing () {
@@ -203,20 +203,20 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0715, 0.1269, 0.1688, 0.2109, 0.2678", \
-            "0.1146, 0.1769, 0.2403, 0.3096, 0.3804", \
-            "0.1780, 0.2507, 0.3289, 0.4312, 0.5391", \
-            "0.3423, 0.4405, 0.5556, 0.6136, 0.7352", \
-            "0.6122, 0.7465, 0.9160, 0.9470, 0.8312");
+          values ("0.0685, 0.1239, 0.1658, 0.2079, 0.2648", \
+            "0.1116, 0.1739, 0.2373, 0.3066, 0.3774", \
+            "0.1751, 0.2477, 0.3259, 0.4282, 0.5361", \
+            "0.3394, 0.4375, 0.5526, 0.6106, 0.7322", \
+            "0.6122, 0.7435, 0.9130, 0.9440, 0.8312");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0717, 0.1284, 0.1704, 0.2125, 0.2685", \
-            "0.1201, 0.1826, 0.2461, 0.3156, 0.3854", \
-            "0.1931, 0.2646, 0.3418, 0.4476, 0.5579", \
-            "0.3793, 0.4750, 0.5885, 0.6500, 0.7728", \
-            "0.6875, 0.8157, 0.9800, 1.0200, 0.9127");
+          values ("0.0687, 0.1254, 0.1674, 0.2095, 0.2655", \
+            "0.1171, 0.1796, 0.2431, 0.3126, 0.3824", \
+            "0.1901, 0.2616, 0.3388, 0.4446, 0.5549", \
+            "0.3766, 0.4720, 0.5855, 0.6470, 0.7698", \
+            "0.6871, 0.8127, 0.9770, 1.0171, 0.9127");
         }
       }
     }

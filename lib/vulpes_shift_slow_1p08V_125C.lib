@@ -76,38 +76,38 @@ library (vulpes_shift_slow_1p08V_125C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 12175569.070;
+    cell_leakage_power : 12175600;
     leakage_power () {
       when : "!CLK&!INP&INN&!Q&QN";
-      value : 3061.448;
+      value : 3061.45;
     }
     leakage_power () {
       when : "!CLK&!INP&INN&Q&!QN";
-      value : 3061.448;
+      value : 3061.45;
     }
     leakage_power () {
       when : "!CLK&INP&!INN&!Q&QN";
-      value : 3061.448;
+      value : 3061.45;
     }
     leakage_power () {
       when : "!CLK&INP&!INN&Q&!QN";
-      value : 3061.448;
+      value : 3061.45;
     }
     leakage_power () {
       when : "CLK&!INP&INN&!Q&QN";
-      value : 3418.428;
+      value : 3418.43;
     }
     leakage_power () {
       when : "CLK&!INP&INN&Q&!QN";
-      value : 48692734.524;
+      value : 48692700;
     }
     leakage_power () {
       when : "CLK&INP&!INN&!Q&QN";
-      value : 48692735.388;
+      value : 48692700;
     }
     leakage_power () {
       when : "CLK&INP&!INN&Q&!QN";
-      value : 3418.428;
+      value : 3418.43;
     }
     ff (IQ,IQN) {
       clocked_on : "CLK";
@@ -129,19 +129,19 @@ library (vulpes_shift_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0911, -0.1710, -0.2666, -0.3750, -0.4775", \
-            "-0.0753, -0.1515, -0.2667, -0.4088, -0.5420", \
-            "0.0146, -0.0595, -0.1484, -0.2701, -0.4308", \
-            "0.2275, 0.1484, 0.0821, 0.0197, -0.0770", \
-            "0.5859, 0.5068, 0.4883, 0.5246, 0.5216");
+            "-0.0753, -0.1535, -0.2687, -0.4092, -0.5420", \
+            "0.0146, -0.0615, -0.1504, -0.2705, -0.4308", \
+            "0.2275, 0.1484, 0.0821, 0.0167, -0.0800", \
+            "0.5859, 0.5068, 0.4883, 0.5216, 0.5186");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0930, -0.1722, -0.2689, -0.3774, -0.4794", \
-            "-0.0852, -0.1636, -0.2798, -0.4221, -0.5510", \
-            "-0.0143, -0.0887, -0.1816, -0.3042, -0.4599", \
-            "0.1593, 0.0792, 0.0077, -0.0621, -0.1498", \
-            "0.4513, 0.3702, 0.3427, 0.3654, 0.3794");
+            "-0.0852, -0.1652, -0.2815, -0.4221, -0.5510", \
+            "-0.0143, -0.0903, -0.1832, -0.3042, -0.4599", \
+            "0.1593, 0.0792, 0.0077, -0.0646, -0.1523", \
+            "0.4513, 0.3702, 0.3427, 0.3629, 0.3769");
         }
       }
       timing () {
@@ -150,20 +150,20 @@ library (vulpes_shift_slow_1p08V_125C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.1283, 0.2197, 0.3413, 0.4839, 0.6119", \
-            "0.1903, 0.2863, 0.4287, 0.6124, 0.7598", \
-            "0.2698, 0.3642, 0.5206, 0.7415, 0.9583", \
-            "0.4125, 0.5038, 0.6700, 0.9289, 1.2092", \
-            "0.6762, 0.7656, 0.9679, 1.2972, 1.6489");
+          values ("0.1253, 0.2167, 0.3383, 0.4809, 0.6089", \
+            "0.1872, 0.2833, 0.4257, 0.6094, 0.7568", \
+            "0.2668, 0.3612, 0.5176, 0.7385, 0.9553", \
+            "0.4125, 0.5008, 0.6670, 0.9259, 1.2062", \
+            "0.6762, 0.7626, 0.9649, 1.2942, 1.6459");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.1293, 0.2217, 0.3421, 0.4852, 0.6133", \
-            "0.1973, 0.2946, 0.4366, 0.6215, 0.7695", \
-            "0.2940, 0.3891, 0.5460, 0.7679, 0.9849", \
-            "0.4767, 0.5676, 0.7382, 0.9985, 1.2748", \
-            "0.8046, 0.8950, 1.1052, 1.4380, 1.7796");
+          values ("0.1263, 0.2187, 0.3391, 0.4822, 0.6103", \
+            "0.1943, 0.2916, 0.4336, 0.6185, 0.7665", \
+            "0.2910, 0.3861, 0.5430, 0.7649, 0.9819", \
+            "0.4767, 0.5646, 0.7352, 0.9955, 1.2718", \
+            "0.8046, 0.8920, 1.1021, 1.4350, 1.7766");
         }
       }
     }
@@ -182,19 +182,19 @@ library (vulpes_shift_slow_1p08V_125C) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0919, -0.1709, -0.2676, -0.3761, -0.4780", \
-            "-0.0774, -0.1558, -0.2720, -0.4143, -0.5430", \
-            "0.0097, -0.0648, -0.1578, -0.2806, -0.4363", \
-            "0.2175, 0.1374, 0.0661, -0.0038, -0.0915", \
-            "0.5669, 0.4858, 0.4583, 0.4811, 0.4951");
+            "-0.0774, -0.1575, -0.2737, -0.4143, -0.5430", \
+            "0.0097, -0.0664, -0.1594, -0.2806, -0.4363", \
+            "0.2175, 0.1374, 0.0661, -0.0064, -0.0941", \
+            "0.5669, 0.4858, 0.4583, 0.4785, 0.4926");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0922, -0.1721, -0.2679, -0.3763, -0.4789", \
-            "-0.0831, -0.1593, -0.2746, -0.4166, -0.5500", \
-            "-0.0093, -0.0835, -0.1723, -0.2938, -0.4544", \
-            "0.1693, 0.0902, 0.0238, -0.0386, -0.1353", \
-            "0.4703, 0.3912, 0.3727, 0.4089, 0.4059");
+            "-0.0831, -0.1612, -0.2765, -0.4171, -0.5500", \
+            "-0.0093, -0.0854, -0.1742, -0.2942, -0.4544", \
+            "0.1693, 0.0902, 0.0238, -0.0416, -0.1383", \
+            "0.4703, 0.3912, 0.3727, 0.4059, 0.4029");
         }
       }
       timing () {
@@ -203,20 +203,20 @@ library (vulpes_shift_slow_1p08V_125C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.1284, 0.2207, 0.3410, 0.4840, 0.6121", \
-            "0.1902, 0.2874, 0.4291, 0.6138, 0.7617", \
-            "0.2711, 0.3662, 0.5231, 0.7449, 0.9616", \
-            "0.4195, 0.5104, 0.6810, 0.9415, 1.2177", \
-            "0.6903, 0.7808, 0.9909, 1.3239, 1.6654");
+          values ("0.1254, 0.2177, 0.3380, 0.4810, 0.6091", \
+            "0.1872, 0.2844, 0.4261, 0.6108, 0.7587", \
+            "0.2681, 0.3632, 0.5201, 0.7419, 0.9586", \
+            "0.4195, 0.5074, 0.6780, 0.9385, 1.2147", \
+            "0.6903, 0.7778, 0.9879, 1.3209, 1.6624");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.1292, 0.2207, 0.3425, 0.4851, 0.6131", \
-            "0.1973, 0.2935, 0.4362, 0.6201, 0.7677", \
-            "0.2928, 0.3871, 0.5435, 0.7645, 0.9815", \
-            "0.4698, 0.5610, 0.7271, 0.9861, 1.2664", \
-            "0.7906, 0.8799, 1.0822, 1.4114, 1.7631");
+          values ("0.1262, 0.2177, 0.3395, 0.4821, 0.6101", \
+            "0.1943, 0.2905, 0.4332, 0.6171, 0.7647", \
+            "0.2898, 0.3841, 0.5405, 0.7615, 0.9785", \
+            "0.4698, 0.5580, 0.7241, 0.9831, 1.2634", \
+            "0.7906, 0.8769, 1.0792, 1.4084, 1.7601");
         }
       }
     }

@@ -76,7 +76,7 @@ library (vulpes_shift_typ_1p20V_25C) {
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 16709586.599;
+    cell_leakage_power : 16709600;
     leakage_power () {
       when : "!CLK&!INP&INN&!Q&QN";
       value : 588.281;
@@ -99,11 +99,11 @@ library (vulpes_shift_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "CLK&!INP&INN&Q&!QN";
-      value : 66836483.640;
+      value : 66836500;
     }
     leakage_power () {
       when : "CLK&INP&!INN&!Q&QN";
-      value : 66836485.200;
+      value : 66836500;
     }
     leakage_power () {
       when : "CLK&INP&!INN&Q&!QN";
@@ -130,18 +130,18 @@ library (vulpes_shift_typ_1p20V_25C) {
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0627, -0.1260, -0.1847, -0.2422, -0.2891", \
             "-0.0332, -0.0918, -0.1641, -0.2569, -0.3340", \
-            "0.0586, 0.0020, -0.0458, -0.1083, -0.2236", \
-            "0.2676, 0.2207, 0.2298, 0.2338, 0.1361", \
-            "0.6143, 0.5889, 0.6761, 0.7924, 0.7182");
+            "0.0586, 0.0020, -0.0478, -0.1113, -0.2266", \
+            "0.2676, 0.2207, 0.2268, 0.2308, 0.1331", \
+            "0.6143, 0.5889, 0.6731, 0.7894, 0.7152");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0647, -0.1272, -0.1869, -0.2435, -0.2914", \
             "-0.0439, -0.1039, -0.1777, -0.2684, -0.3436", \
-            "0.0290, -0.0296, -0.0819, -0.1411, -0.2513", \
-            "0.1941, 0.1453, 0.1442, 0.1545, 0.0669", \
-            "0.4713, 0.4410, 0.5121, 0.6331, 0.5774");
+            "0.0290, -0.0296, -0.0824, -0.1441, -0.2543", \
+            "0.1941, 0.1453, 0.1412, 0.1515, 0.0639", \
+            "0.4713, 0.4410, 0.5091, 0.6301, 0.5744");
         }
       }
       timing () {
@@ -150,20 +150,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0908, 0.1655, 0.2446, 0.3227, 0.3826", \
-            "0.1407, 0.2214, 0.3209, 0.4363, 0.5203", \
-            "0.2007, 0.2814, 0.3992, 0.5526, 0.6922", \
-            "0.3431, 0.4334, 0.5911, 0.7845, 0.9601", \
-            "0.5922, 0.6982, 0.9125, 1.1850, 1.3636");
+          values ("0.0878, 0.1625, 0.2416, 0.3197, 0.3796", \
+            "0.1377, 0.2184, 0.3179, 0.4333, 0.5173", \
+            "0.1977, 0.2784, 0.3962, 0.5496, 0.6892", \
+            "0.3431, 0.4304, 0.5881, 0.7815, 0.9571", \
+            "0.5922, 0.6952, 0.9095, 1.1820, 1.3606");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0917, 0.1674, 0.2463, 0.3245, 0.3842", \
-            "0.1488, 0.2302, 0.3306, 0.4455, 0.5301", \
-            "0.2274, 0.3094, 0.4287, 0.5814, 0.7192", \
-            "0.4118, 0.5036, 0.6668, 0.8597, 1.0245", \
-            "0.7292, 0.8382, 1.0621, 1.3336, 1.4963");
+          values ("0.0887, 0.1644, 0.2433, 0.3215, 0.3812", \
+            "0.1458, 0.2272, 0.3276, 0.4425, 0.5271", \
+            "0.2244, 0.3064, 0.4257, 0.5784, 0.7162", \
+            "0.4118, 0.5006, 0.6638, 0.8567, 1.0215", \
+            "0.7292, 0.8352, 1.0591, 1.3305, 1.4933");
         }
       }
     }
@@ -183,18 +183,18 @@ library (vulpes_shift_typ_1p20V_25C) {
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0636, -0.1260, -0.1856, -0.2422, -0.2901", \
             "-0.0353, -0.0954, -0.1692, -0.2599, -0.3350", \
-            "0.0546, -0.0040, -0.0563, -0.1156, -0.2259", \
-            "0.2566, 0.2077, 0.2067, 0.2170, 0.1293", \
-            "0.5953, 0.5649, 0.6360, 0.7570, 0.7013");
+            "0.0546, -0.0040, -0.0568, -0.1186, -0.2289", \
+            "0.2566, 0.2077, 0.2037, 0.2140, 0.1263", \
+            "0.5953, 0.5649, 0.6330, 0.7540, 0.6983");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           values ("-0.0638, -0.1272, -0.1860, -0.2435, -0.2904", \
             "-0.0419, -0.1004, -0.1727, -0.2654, -0.3426", \
-            "0.0330, -0.0236, -0.0714, -0.1338, -0.2490", \
-            "0.2051, 0.1583, 0.1674, 0.1714, 0.0737", \
-            "0.4904, 0.4649, 0.5522, 0.6685, 0.5942");
+            "0.0330, -0.0236, -0.0734, -0.1368, -0.2520", \
+            "0.2051, 0.1583, 0.1644, 0.1683, 0.0707", \
+            "0.4904, 0.4649, 0.5492, 0.6655, 0.5912");
         }
       }
       timing () {
@@ -203,20 +203,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0908, 0.1663, 0.2451, 0.3232, 0.3829", \
-            "0.1408, 0.2221, 0.3224, 0.4371, 0.5216", \
-            "0.2025, 0.2844, 0.4037, 0.5564, 0.6940", \
-            "0.3502, 0.4420, 0.6052, 0.7981, 0.9629", \
-            "0.6063, 0.7153, 0.9392, 1.2106, 1.3733");
+          values ("0.0878, 0.1633, 0.2421, 0.3202, 0.3799", \
+            "0.1378, 0.2191, 0.3194, 0.4341, 0.5186", \
+            "0.1995, 0.2814, 0.4007, 0.5534, 0.6910", \
+            "0.3502, 0.4390, 0.6022, 0.7951, 0.9599", \
+            "0.6063, 0.7123, 0.9362, 1.2076, 1.3703");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0917, 0.1666, 0.2458, 0.3240, 0.3839", \
-            "0.1487, 0.2294, 0.3291, 0.4447, 0.5288", \
-            "0.2257, 0.3064, 0.4241, 0.5776, 0.7173", \
-            "0.4047, 0.4951, 0.6527, 0.8461, 1.0217", \
-            "0.7152, 0.8212, 1.0355, 1.3079, 1.4865");
+          values ("0.0887, 0.1636, 0.2428, 0.3210, 0.3809", \
+            "0.1457, 0.2264, 0.3261, 0.4417, 0.5258", \
+            "0.2227, 0.3034, 0.4211, 0.5746, 0.7143", \
+            "0.4047, 0.4921, 0.6497, 0.8431, 1.0187", \
+            "0.7152, 0.8182, 1.0325, 1.3050, 1.4835");
         }
       }
     }

@@ -8,7 +8,6 @@ BENCH_SRC := sim/bench.tcl mk/corners.mk tcl/vulpes/decl.tcl char/common.tcl cha
 CHAR_SRC  := $(BENCH_SRC) char/char.tcl char/comb.tcl char/ff.tcl $(wildcard char/ff_*.tcl)
 SIM_SRC   := $(BENCH_SRC) sim/equiv.tcl sim/decide.tcl
 LIB_SRC   := char/cell_lib.tcl char/common.tcl flow/lef_read.tcl
-KIT_LEF   := $(STDCELL)/lef/sg13g2_stdcell.lef
 cell_netlist = $(BUILD)/$(1)/pex/$(1).pex.spice
 char_dir     = $(BUILD)/$(1)/char_$(2)
 kit_dir      = $(BUILD)/kit/$(1)/char_$(2)

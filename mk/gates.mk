@@ -5,7 +5,11 @@
 # its "needs" line names.
 GATE_CASES := $(sort $(wildcard tests/cases/*/*.case))
 gate_name  = gate.$(notdir $(patsubst %/,%,$(dir $(1)))).$(basename $(notdir $(1)))
-gate_needs = $(subst @build,$(BUILD),$(shell sed -n 's/^ *needs *{\(.*\)} *$$/\1/p' $(1)))
-GATE_SRC  := tests/gate_case.tcl $(wildcard tests/*.tcl tests/*.py flow/*.tcl flow/*.py sim/*.tcl)
-$(foreach c,$(GATE_CASES),$(eval $(call add_test,$(call gate_name,$(c)),$(c) $(wildcard $(dir $(c))*) $(GATE_SRC) $(call gate_needs,$(c)),\
+# each case's "needs" line, read once into $(BUILD)/gates.mk
+$(BUILD)/gates.mk: $(GATE_CASES) tests/gate_case.tcl
+	@mkdir -p $(@D)
+	tclsh tests/gate_case.tcl -mk $@ $(GATE_CASES)
+include $(BUILD)/gates.mk
+GATE_SRC  := tests/gate_case.tcl doc/readme.tcl $(wildcard tests/*.tcl tests/*.py flow/*.tcl flow/*.py sim/*.tcl char/*.tcl tcl/vulpes/*.tcl)
+$(foreach c,$(GATE_CASES),$(eval $(call add_test,$(call gate_name,$(c)),$(c) $(wildcard $(dir $(c))*) $(GATE_SRC) $(gate_needs.$(c)),\
 	tclsh tests/gate_case.tcl $(c) $(BUILD)/tests/$(call gate_name,$(c)).run $(BUILD))))

@@ -1,6 +1,5 @@
 # Views beside the layout: abutment, LEF check, datasheet, robustness.
 
-KIT_LYP := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
 # --- abutment: CELL beside itself, inv_1 and dfrbp_1, rows R0 and MX
 $(BUILD)/%/abut/abut.gds: $$(BUILD)/$$*/$$*.gds flow/abut.py

@@ -3,6 +3,7 @@
 # every output sampled at the end of every period in both.
 #
 #   tclsh sim/equiv.tcl NETLIST CELLDIR CELL CORNER RUNDIR VERILOG.v
+#   tclsh sim/equiv.tcl -judge SAMPLES.tsv RUNDIR
 #
 # The sequence comes from the cell's declaration (tcl/vulpes/decl.tcl):
 #   - a flip-flop: a seeded pseudo-random value of each data input per
@@ -15,10 +16,14 @@
 # loaded with the table point's load (bench::point_load). Icarus (with
 # the model's path delays): each input changes at the middle of its ramp.
 # Fails if a sample differs or an ngspice output is not within 10 % of
-# its rail (VSS, or the supply the pin swings to).
-# Writes RUNDIR/equiv.tsv: time, inputs, ngspice outputs (volts, level),
-# Verilog outputs, verdict. Exit 0: all agree; 1: they do not; 2: did not
-# run (any error of this script included: it must never read as 1).
+# its rail (VSS, or the supply the pin swings to): 9.99 % from it is a
+# level, 10.00 % (to 0.01 %) is not.
+# The runs write RUNDIR/samples.tsv: time (ns), inputs, per output O its
+# ngspice volts O_V, its supply O_rail_V and the Verilog level O_verilog;
+# judged into RUNDIR/equiv.tsv: time, inputs, ngspice outputs (volts,
+# level), Verilog outputs, verdict. -judge judges a SAMPLES.tsv only.
+# Exit 0: all agree; 1: they do not; 2: did not run (any error of this
+# script included: it must never read as 1).
 
 source [file join [file dirname [info script]] .. char common.tcl]
 
@@ -205,7 +210,7 @@ proc main {argv} {
     set corner [bench::corner $cname]
     if {![file readable $vfile]} { bench::fail "$vfile: cannot read" }
     bench::rundir $dir
-    file delete [file join $dir equiv.tsv]
+    file delete [file join $dir equiv.tsv] [file join $dir samples.tsv]
     set char::edge [expr {$::EDGE * 1e-12}]
     set ins [decl::inputs $cell]
     set outs [decl::outputs $cell]
@@ -218,38 +223,95 @@ proc main {argv} {
     set vlog [verilog $cell $vfile $dir $events $samples]
     set w [spice $cell $corner $netlist $dir $events $nper]
 
-    set head [concat t_ns $ins [lmap o $outs { string cat ${o}_V }] [lmap o $outs { string cat ${o}_spice }] \
-        [lmap o $outs { string cat ${o}_verilog }] verdict]
+    set head [concat t_ns $ins [lmap o $outs { string cat ${o}_V }] [lmap o $outs { string cat ${o}_rail_V }] \
+        [lmap o $outs { string cat ${o}_verilog }]]
+    set rails [lmap o $outs { bench::supply $corner [decl::supply $cell $o] }]
     set rows [list [join $head \t]]
-    set bad 0
     foreach t $samples v $vectors vl $vlog {
-        set volts {}; set levels {}
+        set volts [lmap o $outs { format %.7f [at $w v([char::node $o 0]) [expr {$t * 1e-12}]] }]
+        lappend rows [join [concat [format %.3f [expr {$t / 1000.0}]] [lmap p $ins { dict get $v $p }] $volts $rails $vl] \t]
+    }
+    set fh [open [file join $dir samples.tsv] w]; puts $fh [join $rows \n]; close $fh
+    lassign [judge [file join $dir samples.tsv] $dir] bad n
+    if {$bad} {
+        puts "$name, $cname: $bad of $n samples do not agree; see [file join $dir equiv.tsv]"
+        exit 1
+    }
+    puts "$name, $cname: ngspice on [file tail $netlist] and Icarus on $vfile agree on all $n samples"
+}
+
+# Level of V volts on a pin swinging to RAIL: 0 or 1 within 10 % of VSS
+# or RAIL, counted in hundredths of a percent; "-" between
+proc level {v rail} {
+    set pct [expr {round(10000.0 * $v / $rail)}]
+    expr {$pct < 1000 ? 0 : $pct > 9000 ? 1 : "-"}
+}
+
+# Judge SAMPLES (samples.tsv, as above) into DIR/equiv.tsv; returns
+# {samples that do not agree, samples}
+proc judge {samples dir} {
+    if {![file readable $samples]} { bench::fail "$samples: no samples" }
+    set fh [open $samples]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set head [split [lindex $lines 0] \t]
+    set outs [lmap c $head { expr {[regexp {^(.+)_rail_V$} $c -> o] ? $o : [continue]} }]
+    if {[lindex $head 0] ne "t_ns" || ![llength $outs]} { bench::fail "$samples:1: no t_ns and O_V, O_rail_V, O_verilog columns" }
+    set col {}
+    foreach o $outs {
+        foreach k {V rail_V verilog} {
+            set i [lsearch -exact $head ${o}_$k]
+            if {$i < 0} { bench::fail "$samples:1: no column ${o}_$k" }
+            dict set col $o $k $i
+        }
+    }
+    set ins [lrange $head 1 [dict get $col [lindex $outs 0] V]-1]
+    set rows [lrange $lines 1 end]
+    if {![llength $rows]} { bench::fail "$samples: no sample" }
+    set out [list [join [concat t_ns $ins [lmap o $outs { string cat ${o}_V }] [lmap o $outs { string cat ${o}_spice }] \
+        [lmap o $outs { string cat ${o}_verilog }] verdict] \t]]
+    set bad 0
+    set n 1
+    foreach r $rows {
+        incr n
+        set f [split $r \t]
+        if {[llength $f] != [llength $head]} { bench::fail "$samples:$n: [llength $f] fields, the head has [llength $head]" }
+        set volts {}; set levels {}; set vl {}
         set verdict agree
         foreach o $outs {
-            set vdd [bench::supply $corner [decl::supply $cell $o]]
-            set x [at $w v([char::node $o 0]) [expr {$t * 1e-12}]]
-            lappend volts [string map {-0.000 0.000} [format %.3f $x]]
-            if {$x <= 0.1 * $vdd} { lappend levels 0 } elseif {$x >= 0.9 * $vdd} { lappend levels 1 } else {
-                lappend levels -
-                set verdict "not full swing"
+            lassign [lmap k {V rail_V verilog} { lindex $f [dict get $col $o $k] }] x rail v
+            if {![string is double -strict $x] || ![string is double -strict $rail] || $rail <= 0} {
+                bench::fail "$samples:$n: $o: '$x' volts on a '$rail' V rail"
             }
+            lappend volts [string map {-0.000 0.000} [format %.3f $x]]
+            lappend levels [level $x $rail]
+            lappend vl $v
+            if {[lindex $levels end] eq "-"} { set verdict "not full swing" }
         }
         if {$verdict eq "agree" && $levels ne $vl} { set verdict differ }
         if {$verdict ne "agree"} { incr bad }
-        lappend rows [join [concat [format %.3f [expr {$t / 1000.0}]] [lmap p $ins { dict get $v $p }] \
-            $volts $levels $vl [list $verdict]] \t]
+        lappend out [join [concat [lindex $f 0] [lrange $f 1 [llength $ins]] $volts $levels $vl [list $verdict]] \t]
     }
-    set fh [open [file join $dir equiv.tsv] w]; puts $fh [join $rows \n]; close $fh
-    if {$bad} {
-        foreach r [lrange $rows 1 end] { if {![string match *\tagree $r]} { puts "FAIL: $r" } }
-        puts "$name, $cname: $bad of $nper samples do not agree ([join $head { }]); see [file join $dir equiv.tsv]"
-        exit 1
-    }
-    puts "$name, $cname: ngspice on [file tail $netlist] and Icarus on $vfile agree on all $nper samples"
+    set fh [open [file join $dir equiv.tsv] w]; puts $fh [join $out \n]; close $fh
+    foreach r [lrange $out 1 end] { if {![string match *\tagree $r]} { puts "FAIL: $r" } }
+    if {$bad} { puts "([join [split [lindex $out 0] \t] { }])" }
+    list $bad [llength $rows]
 }
 
+if {[lindex $argv 0] eq "-judge" && [llength $argv] == 3} {
+    lassign $argv - samples dir
+    if {[catch {
+        file mkdir $dir
+        file delete [file join $dir equiv.tsv]
+        lassign [judge $samples $dir] bad n
+    } err]} {
+        puts stderr "error: $::errorInfo"
+        exit 2
+    }
+    if {$bad} { puts "$bad of $n samples do not agree"; exit 1 }
+    puts "all $n samples agree"
+    exit 0
+}
 if {[llength $argv] != 6} {
-    puts stderr "usage: tclsh sim/equiv.tcl NETLIST CELLDIR CELL CORNER RUNDIR VERILOG.v"
+    puts stderr "usage: tclsh sim/equiv.tcl NETLIST CELLDIR CELL CORNER RUNDIR VERILOG.v\n       tclsh sim/equiv.tcl -judge SAMPLES.tsv RUNDIR"
     exit 2
 }
 if {[catch {main $argv} err]} {

@@ -18,7 +18,7 @@ set insts {}
 if {[dict exists $facts inst]} { set insts [dict get $facts inst] }
 foreach cc $cells {
     lassign [split $cc :] cell want
-    if {[catch {decl::load $celldir $cell} d]} { puts "FAIL: $d"; exit 1 }
+    if {[catch {decl::load $celldir $cell} d]} { cannot_judge $d }
     set got [expr {[dict exists $counts $cell] ? [dict get $counts $cell] : 0}]
     if {$got != $want} { lappend faults "$got instances of $cell, want $want" }
     foreach rec $insts {

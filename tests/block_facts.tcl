@@ -1,8 +1,10 @@
 # Shared by the block tests: "key value..." lines written by a tool script
-# (block/*_facts.tcl), read as key -> list of rests.
+# (block/*_facts.tcl), read as key -> list of rests. A judge exits 1 when
+# the check is not met, 2 when it cannot judge (no facts, a fact missing).
+proc cannot_judge {msg} { puts "ERROR: $msg"; exit 2 }
 proc read_facts {log} {
-    if {![file readable $log]} { puts "FAIL: no facts file $log"; exit 1 }
-    set fh [open $log]; set text [read $fh]; close $fh
+    if {[catch {open $log} fh]} { cannot_judge "no facts file $log" }
+    set text [read $fh]; close $fh
     set facts {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -10,19 +12,14 @@ proc read_facts {log} {
     }
     return $facts
 }
-# Run CMD with BLOCK_* variables ENV in its environment, keep its output
-# in RUN/NAME.log, and return its facts.
-proc block_facts {run name env cmd} {
-    foreach {k v} $env { set ::env($k) $v }
-    set log [file join $run $name.log]
-    if {[catch {exec {*}$cmd > $log 2>@1}]} {
-        set fh [open $log]; set text [read $fh]; close $fh
-        puts "FAIL: [lindex $cmd 0] exited nonzero, see $log"; puts $text; exit 1
-    }
-    return [read_facts $log]
-}
-# the single value of KEY, or a failure naming the log
+# the single value of KEY
 proc fact {facts key} {
-    if {![dict exists $facts $key]} { puts "FAIL: no \"$key\" line in the tool output"; exit 1 }
+    if {![dict exists $facts $key]} { cannot_judge "no \"$key\" line in the facts" }
     return [lindex [dict get $facts $key] 0]
 }
+
+# The sign-off limits: tests/block_sta.tcl applies them, tests/block_signoff.tcl
+# compares them with SPEC.md. Setup and hold worst slack at least
+# block_min_slack (ns); no violation of each Liberty limit, counted by its fact.
+set block_min_slack 0
+set block_limit_facts {max_transition max_slew_violations max_capacitance max_cap_violations max_fanout max_fanout_violations}

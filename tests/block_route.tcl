@@ -13,15 +13,13 @@ set n [fact $facts instances]
 if {$n == 0} { lappend faults "no instances in $facts_file" }
 set u [fact $facts unplaced]
 if {[lindex $u 0] != 0} { lappend faults "[lindex $u 0] unplaced instances: [join [lrange $u 1 end]]" }
-if {[fact $facts placement] ne "ok"} { lappend faults "check_placement: [fact $facts placement]" }
+set p [join [fact $facts placement]]
+if {$p ne "ok"} { lappend faults "check_placement: $p" }
 set r [fact $facts unrouted]
 if {[lindex $r 0] != 0} { lappend faults "[lindex $r 0] unrouted nets: [join [lrange $r 1 end]]" }
-if {![file exists $drc_rpt]} {
-    lappend faults "no router DRC report $drc_rpt"
-} else {
-    set fh [open $drc_rpt]; set text [read $fh]; close $fh
-    set v [regexp -all {violation type:} $text]
-    if {$v} { lappend faults "$v violations in $drc_rpt" }
-}
+if {[catch {open $drc_rpt} fh]} { cannot_judge "no router DRC report $drc_rpt" }
+set text [read $fh]; close $fh
+set v [regexp -all {violation type:} $text]
+if {$v} { lappend faults "$v violations in $drc_rpt" }
 if {[llength $faults]} { puts "FAIL: [join $faults {; }]"; exit 1 }
 puts "routed: $n instances placed, all signal nets routed, router DRC report empty"

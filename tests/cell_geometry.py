@@ -1,21 +1,33 @@
 # Geometry of a cell as the kit's rows need it: prBoundary 3.78 um tall
 # and a whole number of 0.48 um sites wide; VDD and VSS rails on Metal1
-# across the full width, as tall as sg13g2_stdcell's; every CDL pin
-# labelled on Metal1 (text and pin purpose) over drawn Metal1.
+# across the full width, reaching as far below and above the cell edge as
+# sg13g2_stdcell's; every CDL pin labelled on Metal1 (text and pin
+# purpose) over drawn Metal1.
 #
 #   $PYTHON_EXE tests/cell_geometry.py CELL CELL.gds CELL.cdl KIT.gds
+#
+# Exit 0: met; 1: not met; 2: could not run (an input unreadable, or any
+# error of this script).
 import re
 import sys
+import traceback
 import klayout.db as db
 
-cell, gds, cdl, kit = sys.argv[1:5]
-errors = []
-ly = db.Layout()
-ly.read(gds)
-top = ly.cell(cell)
-if top is None:
-    sys.exit("FAIL: %s has no cell %s" % (gds, cell))
-dbu = ly.dbu
+
+def rail(m1, left, right, y, reach):
+    """How far Metal1 covers [left, right] below and above y (dbu, to
+    the database unit), looked at up to reach either side."""
+    holes = (db.Region(db.Box(left, y - reach, right, y + reach)) - m1).merged()
+    below, above = reach, reach
+    for p in holes.each():
+        b = p.bbox()
+        if b.bottom >= y:
+            above = min(above, b.bottom - y)
+        elif b.top <= y:
+            below = min(below, y - b.top)
+        else:
+            return 0, 0
+    return below, above
 
 
 def region(layout, c, layer, purpose):
@@ -23,64 +35,77 @@ def region(layout, c, layer, purpose):
     return db.Region() if li is None else db.Region(c.begin_shapes_rec(li))
 
 
-bnd = region(ly, top, 189, 4)
-if bnd.count() != 1:
-    errors.append("prBoundary: %d shapes, want 1" % bnd.count())
-box = bnd.bbox()
-w, h = box.width() * dbu, box.height() * dbu
-print("boundary %.3f x %.3f um at (%.3f, %.3f)" % (w, h, box.left * dbu, box.bottom * dbu))
-if (box.left, box.bottom) != (0, 0) or abs(h - 3.78) > 1e-6:
-    errors.append("boundary must start at the origin and be 3.78 um tall")
-sites = w / 0.48
-if abs(sites - round(sites)) > 1e-6:
-    errors.append("width %.3f um is not a whole number of 0.48 um sites" % w)
+def check(cell, gds, cdl, kit):
+    errors = []
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.cell(cell)
+    if top is None:
+        return ["%s has no cell %s" % (gds, cell)]
+    dbu = ly.dbu
 
-# rail height of the kit's cells: how far Metal1 covers the full width
-# on either side of the cell edge, in 5 nm steps
-def rail(m1, left, right, y, step):
-    n = 0
-    while n < 400 and (db.Region(db.Box(left, y + min(0, step * (n + 1)), right,
-                                        y + max(0, step * (n + 1)))) - m1).is_empty():
-        n += 1
-    return n * abs(step)
+    bnd = region(ly, top, 189, 4)
+    if bnd.count() != 1:
+        errors.append("prBoundary: %d shapes, want 1" % bnd.count())
+    box = bnd.bbox()
+    w, h = box.width() * dbu, box.height() * dbu
+    print("boundary %.3f x %.3f um at (%.3f, %.3f)" % (w, h, box.left * dbu, box.bottom * dbu))
+    if (box.left, box.bottom) != (0, 0) or abs(h - 3.78) > 1e-6:
+        errors.append("boundary must start at the origin and be 3.78 um tall")
+    sites = w / 0.48
+    if abs(sites - round(sites)) > 1e-6:
+        errors.append("width %.3f um is not a whole number of 0.48 um sites" % w)
+
+    kly = db.Layout()
+    kly.read(kit)
+    inv = kly.cell("sg13g2_inv_1")
+    if inv is None:
+        raise RuntimeError("%s has no sg13g2_inv_1" % kit)
+    kbox = region(kly, inv, 189, 4).bbox()
+    reach = int(round(2.0 / dbu))
+    kit_rail = rail(region(kly, inv, 8, 0).merged(), kbox.left, kbox.right, 0, reach)
+    m1 = region(ly, top, 8, 0).merged()
+    print("rail %.3f below and %.3f um above the cell edge (kit sg13g2_inv_1)" % tuple(r * dbu for r in kit_rail))
+    for name, y in (("VSS", 0), ("VDD", box.top)):
+        got = rail(m1, box.left, box.right, y, reach)
+        if got != kit_rail:
+            errors.append("%s rail: Metal1 across the cell %.3f um below and %.3f um above its edge, the kit's %.3f and %.3f"
+                          % ((name,) + tuple(r * dbu for r in got + kit_rail)))
+
+    with open(cdl) as f:
+        m = re.search(r"^\.SUBCKT\s+%s\s+(.*)$" % re.escape(cell), f.read(), re.M | re.I)
+    pins = m.group(1).split() if m else []
+    if not pins:
+        errors.append("%s: no .SUBCKT %s" % (cdl, cell))
+    texts = {}
+    li = ly.find_layer(8, 25)
+    if li is not None:
+        for s in top.shapes(li).each():
+            if s.is_text():
+                texts[s.text.string] = s.text.trans.disp
+    pinshapes = region(ly, top, 8, 2)
+    for p in pins:
+        if p not in texts:
+            errors.append("pin %s: no Metal1 label" % p)
+            continue
+        pt = db.Region(db.Box(texts[p], texts[p]).enlarged(1))
+        if (pt & m1).is_empty():
+            errors.append("pin %s: label not on drawn Metal1" % p)
+        if (pt & pinshapes).is_empty():
+            errors.append("pin %s: label not on a Metal1 pin shape" % p)
+    print("pins labelled: %s" % " ".join(p for p in pins if p in texts))
+    return errors
 
 
-kly = db.Layout()
-kly.read(kit)
-inv = kly.cell("sg13g2_inv_1")
-kbox = region(kly, inv, 189, 4).bbox()
-km1 = region(kly, inv, 8, 0).merged()
-rail_h = rail(km1, kbox.left, kbox.right, 0, 5) + rail(km1, kbox.left, kbox.right, 0, -5)
-m1 = region(ly, top, 8, 0).merged()
-for name, y in (("VSS", 0), ("VDD", box.top)):
-    got = rail(m1, box.left, box.right, y, 5) + rail(m1, box.left, box.right, y, -5)
-    if got != rail_h:
-        errors.append("%s rail: Metal1 %.3f um tall across the cell, the kit's %.3f"
-                      % (name, got * dbu, rail_h * dbu))
-print("rail height %.3f um (kit sg13g2_inv_1)" % (rail_h * dbu))
-
-with open(cdl) as f:
-    m = re.search(r"^\.SUBCKT\s+%s\s+(.*)$" % re.escape(cell), f.read(), re.M | re.I)
-pins = m.group(1).split() if m else []
-if not pins:
-    errors.append("%s: no .SUBCKT %s" % (cdl, cell))
-texts = {}
-li = ly.find_layer(8, 25)
-if li is not None:
-    for s in top.shapes(li).each():
-        if s.is_text():
-            texts[s.text.string] = s.text.trans.disp
-pinshapes = region(ly, top, 8, 2)
-for p in pins:
-    if p not in texts:
-        errors.append("pin %s: no Metal1 label" % p)
-        continue
-    pt = db.Region(db.Box(texts[p], texts[p]).enlarged(1))
-    if (pt & m1).is_empty():
-        errors.append("pin %s: label not on drawn Metal1" % p)
-    if (pt & pinshapes).is_empty():
-        errors.append("pin %s: label not on a Metal1 pin shape" % p)
-print("pins labelled: %s" % " ".join(p for p in pins if p in texts))
-for e in errors:
+if len(sys.argv) != 5:
+    print("usage: $PYTHON_EXE tests/cell_geometry.py CELL CELL.gds CELL.cdl KIT.gds")
+    sys.exit(2)
+try:
+    faults = check(*sys.argv[1:5])
+except Exception:
+    traceback.print_exc(file=sys.stdout)
+    print("cell_geometry: could not run")
+    sys.exit(2)
+for e in faults:
     print("FAIL: " + e)
-sys.exit(1 if errors else 0)
+sys.exit(1 if faults else 0)

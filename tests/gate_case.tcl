@@ -3,6 +3,7 @@
 # for the reason it states.
 #
 #   tclsh tests/gate_case.tcl CASE RUN_DIR BUILD
+#   tclsh tests/gate_case.tcl -mk OUT.mk CASE...
 #
 # CASE (tests/cases/<check>/<case>.case) is a Tcl dict:
 #   why     one line: the limit and the side of it this case stands on
@@ -14,8 +15,19 @@
 #   output  a regular expression the command's output must match (for a
 #           failing case: the message naming what was not met)
 # Any other exit status (the check did not run) fails the case.
-lassign $argv case run build
+# -mk writes, for make, each case's built files: gate_needs.CASE := ...
 proc fail {msg} { puts "FAIL: $msg"; exit 1 }
+if {[lindex $argv 0] eq "-mk"} {
+    set out {}
+    foreach case [lrange $argv 2 end] {
+        set fh [open $case]; set text [read $fh]; close $fh
+        set needs [expr {[regexp -line {^\s*needs\s*\{(.*)\}\s*$} $text -> n] ? $n : ""}]
+        lappend out "gate_needs.$case := [string map {@build $(BUILD)} $needs]"
+    }
+    set fh [open [lindex $argv 1] w]; puts $fh [join $out \n]; close $fh
+    exit 0
+}
+lassign $argv case run build
 if {[catch {open $case} fh]} { fail "$case: cannot read" }
 set spec [read $fh]; close $fh
 if {[catch {dict size $spec}]} { fail "$case: not a Tcl dict" }

@@ -3,10 +3,11 @@
 # 1 % of the committed one or 0.5 ps for a time (or one unit of its last
 # printed digit for any other quantity).
 #
-#   tclsh tests/liberty_close.tcl BUILT=COMMITTED_PATH...
+#   tclsh tests/liberty_close.tcl ?-files? BUILT=COMMITTED_PATH...
 #
 # The committed file is read from git (HEAD), not the working tree, which
-# `make` rewrites.
+# `make` rewrites; with -files, from the file COMMITTED_PATH.
+# Exit 0: met; 1: not met; 2: a file missing or not Liberty.
 source [file join [file dirname [info script]] .. char liberty_read.tcl]
 
 # tables and attributes in ns
@@ -21,9 +22,10 @@ proc number_close {where a b is_time} {
     set tol [expr {max(0.01 * abs($b), $is_time ? 0.0005 : pow(10, -$digits))}]
     if {abs($a - $b) > $tol + 1e-12} { bad "$where: $a against committed $b" }
 }
-# values: "a, b", ... strings of numbers, or one value
+# values: "a, b", ... strings of numbers (a Tcl list of them when the
+# attribute is complex), or one value
 proc values_close {where a b is_time} {
-    set la [regexp -all -inline {[^\s,"]+} $a]; set lb [regexp -all -inline {[^\s,"]+} $b]
+    set la [regexp -all -inline {[^\s,"{}]+} $a]; set lb [regexp -all -inline {[^\s,"{}]+} $b]
     if {[llength $la] != [llength $lb]} { bad "$where: [llength $la] values against [llength $lb]"; return }
     foreach x $la y $lb { number_close $where $x $y $is_time }
 }
@@ -42,14 +44,23 @@ proc group_close {where ga gb is_time} {
     foreach x $agrps y $bgrps { group_close $where $x $y [expr {$is_time || [lindex $x 0] in $time_groups}] }
 }
 
-foreach pair $argv {
-    lassign [split $pair =] built path
-    if {[catch {exec git cat-file blob HEAD:$path} committed]} { bad "$path: not committed"; continue }
-    if {![file readable $built]} { bad "$built: not built"; continue }
-    set fh [open $built]; set fresh [read $fh]; close $fh
-    set before $fails
-    group_close [file tail $path] [liberty::parse $fresh $built] [liberty::parse $committed $path] 0
-    if {$fails == $before} { puts "ok $path: every figure within 1 % (or 0.5 ps) of $built" }
-}
+set files [expr {[lindex $argv 0] eq "-files"}]
+if {$files} { set argv [lrange $argv 1 end] }
+if {![llength $argv]} { puts stderr "usage: tclsh tests/liberty_close.tcl ?-files? BUILT=COMMITTED_PATH..."; exit 2 }
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+if {[catch {
+    foreach pair $argv {
+        lassign [split $pair =] built path
+        if {$files} {
+            if {[catch {slurp $path} committed]} { puts "$path: cannot read"; exit 2 }
+        } elseif {[catch {exec git cat-file blob HEAD:$path} committed]} {
+            puts "$path: not committed"; exit 2
+        }
+        if {[catch {slurp $built} fresh]} { puts "$built: not built"; exit 2 }
+        set before $fails
+        group_close [file tail $path] [liberty::parse $fresh $built] [liberty::parse $committed $path] 0
+        if {$fails == $before} { puts "ok $path: every figure within 1 % (or 0.5 ps) of $built" }
+    }
+} err]} { puts "could not judge: $err"; exit 2 }
 if {$fails > 20} { puts "... [expr {$fails - 20}] more" }
 exit [expr {$fails > 0}]

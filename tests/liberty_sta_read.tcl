@@ -3,7 +3,8 @@
 #
 #   tclsh tests/liberty_sta_read.tcl RUNDIR CELLDIR LIB...
 #
-# Every line OpenSTA prints is shown; any 'Warning' or 'Error' fails.
+# Every line OpenSTA prints is shown; any 'Warning' or 'Error', or a
+# nonzero exit of sta, fails. Exit 0: met; 1: not met; 2: could not run.
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require vulpes_decl
 if {[llength $argv] < 3} {
@@ -11,19 +12,31 @@ if {[llength $argv] < 3} {
     exit 2
 }
 set libs [lassign $argv dir celldir]
-set cells [decl::cells $celldir]
-file mkdir $dir
-set script [file join $dir read.sta]
-set fh [open $script w]
-foreach lib $libs {
-    set name [file rootname [file tail $lib]]
-    puts $fh "read_liberty [file normalize $lib]"
-    foreach c $cells {
-        puts $fh "puts \"$name/$c: \[llength \[get_lib_cells -quiet $name/$c\]\]\""
+
+# sta's output and exit status reading LIBS, asked for CELLS
+proc read_libs {dir libs cells} {
+    file mkdir $dir
+    set script [file join $dir read.sta]
+    set fh [open $script w]
+    foreach lib $libs {
+        set name [file rootname [file tail $lib]]
+        puts $fh "read_liberty [file normalize $lib]"
+        foreach c $cells {
+            puts $fh "puts \"$name/$c: \[llength \[get_lib_cells -quiet $name/$c\]\]\""
+        }
     }
+    close $fh
+    set rc [catch {exec sta -no_init -no_splash -exit $script 2>@1} out opts]
+    if {$rc && [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} { error "sta: $out" }
+    list $rc $out
 }
-close $fh
-set rc [catch {exec sta -no_init -no_splash -exit $script 2>@1} out]
+
+if {[catch {
+    set cells [decl::cells $celldir]
+    if {![llength $cells]} { error "$celldir: no cells" }
+    read_libs $dir $libs $cells
+} got]} { puts "could not run: $got"; exit 2 }
+lassign $got rc out
 puts $out
 set ok [expr {$rc == 0}]
 if {!$ok} { puts "FAIL: sta exited with an error" }

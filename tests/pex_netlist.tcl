@@ -2,9 +2,12 @@
 # the CDL's order (benches instantiate it by position), as many
 # transistors as the CDL, all kit models, and parasitic capacitors.
 #   tclsh tests/pex_netlist.tcl CELL PEX.spice CELL.cdl
+# Exit 0: met; 1: not met; 2: a file unreadable.
+if {[llength $argv] != 3} { puts stderr "usage: tclsh tests/pex_netlist.tcl CELL PEX.spice CELL.cdl"; exit 2 }
 lassign $argv cell pex cdl
 proc subckt {file cell} {
-    set fh [open $file]; set text [read $fh]; close $fh
+    if {[catch {open $file} fh]} { puts "could not run: $file: cannot read"; exit 2 }
+    set text [read $fh]; close $fh
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         puts "FAIL: $file: no .subckt $cell"; exit 1
     }
@@ -17,6 +20,10 @@ set nother [regexp -all -line {^X} $ptext]
 set ncap [regexp -all -line {^C\S*\s} $ptext]
 set ncdl [regexp -all -line {^M\S*\s} $ctext]
 puts "ports: $pports\ntransistors: $ndev extracted, $ncdl in the CDL; other instances: [expr {$nother-$ndev}]; capacitors: $ncap"
-set ok [expr {[join $pports] eq [join $cports] && $ndev == $ncdl && $nother == $ndev && $ncap > 0}]
-if {!$ok} { puts "FAIL: want ports $cports, $ncdl transistors, capacitors" }
-exit [expr {!$ok}]
+set faults {}
+if {[join $pports] ne [join $cports]} { lappend faults "ports ($pports), the CDL's ($cports) in its order" }
+if {$ndev != $ncdl} { lappend faults "$ndev transistors extracted, $ncdl in the CDL" }
+if {$nother != $ndev} { lappend faults "[expr {$nother - $ndev}] instance(s) not of a kit transistor" }
+if {$ncap == 0} { lappend faults "no parasitic capacitor" }
+foreach f $faults { puts "FAIL: $f" }
+exit [expr {[llength $faults] > 0}]

@@ -40,6 +40,7 @@ set cdl [file join $celldir $cell $cell.cdl]
 foreach e [list [list set $empty] unset] {
     expect_nokit "char/char.tcl" $e [list tclsh char/char.tcl $cdl $celldir $cell typ [file join $build char]]
     expect_nokit "char/char.tcl -kit" $e [list tclsh char/char.tcl -kit nokit_cell typ [file join $build kitchar]]
+    expect_nokit "tests/remeasure.tcl" $e [list tclsh tests/remeasure.tcl $cdl $celldir $cell typ [file join $build remeasure]]
 }
 # tools handed a kit file by make
 expect_nokit "flow/abut.py" [list set $empty] [list $python flow/abut.py $cell $cdl \

@@ -11,11 +11,17 @@
 # A missed target must have its row in unmet.tsv (figure, target,
 # measured, issue); a met one must not. Rows of other figures are left
 # alone. Prints every target with its measure.
+# Exit 0: met; 1: not met; 2: could not run (a file missing, a
+# declaration in error, any error of this script).
 source [file join [file dirname [info script]] .. char liberty_read.tcl]
 source [file join [file dirname [info script]] .. char common.tcl]
+if {[llength $argv] < 3} { puts stderr "usage: tclsh tests/targets.tcl CELLDIR UNMET.tsv CORNER=OURLIB=KITLIB..."; exit 2 }
 set corners [lassign $argv celldir unmet]
 set ok 1
 proc bad {msg} { global ok; puts "FAIL: $msg"; set ok 0 }
+proc cannot {msg} { puts "could not run: $msg"; exit 2 }
+if {![file readable $unmet]} { cannot "$unmet: cannot read" }
+if {![llength [decl::cells $celldir]]} { cannot "$celldir: no cells" }
 
 set rows {}
 set fh [open $unmet]; set n 0
@@ -48,44 +54,46 @@ proc target {name met target measured} {
     dict set targets $name [list $met $target $measured]
 }
 
-foreach cell [decl::cells $celldir] {
-    if {[catch {decl::load $celldir $cell} d]} { bad $d; continue }
-    lassign [dict get $d compare] kit map
-    set first 1
-    foreach c $corners {
-        lassign [split $c =] corner lib kitlib
-        set ours [cell_group $lib $cell]; set theirs [cell_group $kitlib $kit]
-        if {$first} {
-            set a [liberty::attr $ours area]; set b [liberty::attr $theirs area]
-            target "$cell area" [expr {$a <= $b}] "<= $kit's $b um2" "$a um2"
-            set first 0
-        }
-        set a [liberty::attr $ours cell_leakage_power]; set b [liberty::attr $theirs cell_leakage_power]
-        target "$cell leakage $corner" [expr {$a <= $b}] "<= $kit's $b pW" "$a pW"
-        foreach to [decl::outputs $d] {
-            if {![dict exists $map $to]} continue
-            foreach t [liberty::groups [liberty::group $ours pin $to] timing] {
-                set from [liberty::attr $t related_pin]
-                if {[liberty::attr $t timing_type] ni {combinational rising_edge} || ![dict exists $map $from]} continue
-                set worst -Inf; set at ""
-                foreach tab {cell_rise cell_fall} {
-                    lassign [liberty::table [lindex [liberty::groups $t $tab] 0]] i1 i2 rows_o
-                    set kt [arc_table $theirs [dict get $map $to] [dict get $map $from] $tab]
-                    if {$kt eq ""} { bad "$kit has no arc [dict get $map $from]->[dict get $map $to]"; continue }
-                    lassign $kt k1 k2 rows_k
-                    foreach x $i1 ro $rows_o {
-                        foreach y $i2 v $ro {
-                            set kv [char::interp2 $k1 $k2 $rows_k $x $y]
-                            if {$v - $kv > $worst} { set worst [expr {$v - $kv}]; set at "$tab ($x ns, $y pF): $v against $kv ns" }
+if {[catch {
+    foreach cell [decl::cells $celldir] {
+        set d [decl::load $celldir $cell]
+        lassign [dict get $d compare] kit map
+        set first 1
+        foreach c $corners {
+            lassign [split $c =] corner lib kitlib
+            set ours [cell_group $lib $cell]; set theirs [cell_group $kitlib $kit]
+            if {$first} {
+                set a [liberty::attr $ours area]; set b [liberty::attr $theirs area]
+                target "$cell area" [expr {$a <= $b}] "<= $kit's $b um2" "$a um2"
+                set first 0
+            }
+            set a [liberty::attr $ours cell_leakage_power]; set b [liberty::attr $theirs cell_leakage_power]
+            target "$cell leakage $corner" [expr {$a <= $b}] "<= $kit's $b pW" "$a pW"
+            foreach to [decl::outputs $d] {
+                if {![dict exists $map $to]} continue
+                foreach t [liberty::groups [liberty::group $ours pin $to] timing] {
+                    set from [liberty::attr $t related_pin]
+                    if {[liberty::attr $t timing_type] ni {combinational rising_edge} || ![dict exists $map $from]} continue
+                    set worst -Inf; set at ""
+                    foreach tab {cell_rise cell_fall} {
+                        lassign [liberty::table [lindex [liberty::groups $t $tab] 0]] i1 i2 rows_o
+                        set kt [arc_table $theirs [dict get $map $to] [dict get $map $from] $tab]
+                        if {$kt eq ""} { bad "$kit has no arc [dict get $map $from]->[dict get $map $to]"; continue }
+                        lassign $kt k1 k2 rows_k
+                        foreach x $i1 ro $rows_o {
+                            foreach y $i2 v $ro {
+                                set kv [char::interp2 $k1 $k2 $rows_k $x $y]
+                                if {$v - $kv > $worst} { set worst [expr {$v - $kv}]; set at "$tab ($x ns, $y pF): $v against $kv ns" }
+                            }
                         }
                     }
+                    target "$cell $from->$to delay $corner" [expr {$worst <= 0}] \
+                        "<= $kit's [dict get $map $from]->[dict get $map $to] at every table point" "worst $at"
                 }
-                target "$cell $from->$to delay $corner" [expr {$worst <= 0}] \
-                    "<= $kit's [dict get $map $from]->[dict get $map $to] at every table point" "worst $at"
             }
         }
     }
-}
+} err]} { cannot $err }
 dict for {name v} $targets {
     lassign $v met target measured
     puts "[expr {$met ? "met  " : "UNMET"}] $name: $measured (target $target)"

@@ -9,11 +9,16 @@
 # those Icarus gives on the kit's own files (its "ifnone with an
 # edge-sensitive path"). What the modules hold (ports, paths, checks,
 # functions) is tests/verilog_liberty.tcl's to check.
+# Exit 0: met; 1: not met; 2: could not run (a file missing, any error of
+# this script).
 if {[llength $argv] != 4} {
     puts stderr "usage: tclsh tests/verilog_iverilog.tcl RUN_DIR LIB.v KIT_CELLS.v KIT_UDP.v"
     exit 2
 }
 lassign $argv run lib kitv kitudp
+foreach f [list $lib $kitv $kitudp] {
+    if {![file readable $f]} { puts "could not run: $f: cannot read"; exit 2 }
+}
 file mkdir $run
 set errors 0
 proc bad {msg} { global errors; puts "FAIL: $msg"; incr errors }
@@ -46,14 +51,16 @@ proc names {file} {
     set fh [open $file]; set text [read $fh]; close $fh
     lmap {- n} [regexp -all -inline -line {^\s*(?:module|primitive)\s+(\w+)} $text] { set n }
 }
-set ours [names $lib]
-if {![llength $ours]} { bad "$lib: no module" }
-set kit [concat [names $kitv] [names $kitudp]]
-foreach n $ours {
-    if {$n in $kit} { bad "$lib: $n is also a name of the kit's" }
-}
+if {[catch {
+    set ours [names $lib]
+    if {![llength $ours]} { bad "$lib: no module" }
+    set kit [concat [names $kitv] [names $kitudp]]
+    foreach n $ours {
+        if {$n in $kit} { bad "$lib: $n is also a name of the kit's" }
+    }
 
-build alone $lib
-build with_kit $kitudp $kitv $lib
+    build alone $lib
+    build with_kit $kitudp $kitv $lib
+} err]} { puts "could not run: $err"; exit 2 }
 if {$errors} { puts "$errors fault(s)"; exit 1 }
 puts "[llength $ours] module(s) and primitive(s) compile alone and beside the kit's"

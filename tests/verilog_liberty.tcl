@@ -484,39 +484,42 @@ proc check_all {text tag} {
     concat $faults $f
 }
 
-set faults [check_all $vtext lib]
-foreach f $faults { puts "FAIL: [string map [list [file join $run lib.v] $vfile] $f]" }
-if {[llength $faults]} { puts "[llength $faults] fault(s)"; exit 1 }
-puts "[llength [liberty::groups $lib cell]] cell(s): ports, paths, checks and functions agree with $libfile"
+# any error of this script: could not run (2), never a fault found (1)
+if {[catch {
+    set faults [check_all $vtext lib]
+    foreach f $faults { puts "FAIL: [string map [list [file join $run lib.v] $vfile] $f]" }
+    if {[llength $faults]} { puts "[llength $faults] fault(s)"; exit 1 }
+    puts "[llength [liberty::groups $lib cell]] cell(s): ports, paths, checks and functions agree with $libfile"
 
-# --- self-test: damaged copies must fail
-# a path statement with (rise, fall) delays, from the newline before it
-set path {\n[ \t]*(?:if[ \t]*\([^\n]*\)[ \t]*|ifnone[ \t]+)?\([^\n]*=>[^\n]*\)[ \t]*=[ \t]*\(([-\d.]+),[ \t]*([-\d.]+)\);}
-set damages {}
-foreach {m r f} [regexp -all -inline -indices $path $vtext] {
-    set rv [string range $vtext {*}$r]; set fv [string range $vtext {*}$f]
-    if {![dict exists $damages "a path removed"]} { dict set damages "a path removed" [string replace $vtext {*}$m ""] }
-    if {![dict exists $damages "a delay halved"] && $rv > 4 * $tol} {
-        dict set damages "a delay halved" [string replace $vtext {*}$r [format %.4f [expr {$rv / 2.0}]]]
+    # --- self-test: damaged copies must fail
+    # a path statement with (rise, fall) delays, from the newline before it
+    set path {\n[ \t]*(?:if[ \t]*\([^\n]*\)[ \t]*|ifnone[ \t]+)?\([^\n]*=>[^\n]*\)[ \t]*=[ \t]*\(([-\d.]+),[ \t]*([-\d.]+)\);}
+    set damages {}
+    foreach {m r f} [regexp -all -inline -indices $path $vtext] {
+        set rv [string range $vtext {*}$r]; set fv [string range $vtext {*}$f]
+        if {![dict exists $damages "a path removed"]} { dict set damages "a path removed" [string replace $vtext {*}$m ""] }
+        if {![dict exists $damages "a delay halved"] && $rv > 4 * $tol} {
+            dict set damages "a delay halved" [string replace $vtext {*}$r [format %.4f [expr {$rv / 2.0}]]]
+        }
+        if {![dict exists $damages "rise and fall swapped"] && abs($rv - $fv) > 2 * $tol} {
+            dict set damages "rise and fall swapped" [string replace $vtext [lindex $r 0] [lindex $f 1] "$fv, $rv"]
+        }
     }
-    if {![dict exists $damages "rise and fall swapped"] && abs($rv - $fv) > 2 * $tol} {
-        dict set damages "rise and fall swapped" [string replace $vtext [lindex $r 0] [lindex $f 1] "$fv, $rv"]
+    set swap {and or or and nand nor nor nand buf not not buf xor xnor xnor xor}
+    if {[regexp -indices {\n\t(and|or|nand|nor|buf|not|xor|xnor) \(} $vtext - g]} {
+        dict set damages "a gate changed" [string replace $vtext {*}$g [dict get $swap [string range $vtext {*}$g]]]
     }
-}
-set swap {and or or and nand nor nor nand buf not not buf xor xnor xnor xor}
-if {[regexp -indices {\n\t(and|or|nand|nor|buf|not|xor|xnor) \(} $vtext - g]} {
-    dict set damages "a gate changed" [string replace $vtext {*}$g [dict get $swap [string range $vtext {*}$g]]]
-}
-set selfok 1
-set k 0
-foreach what {"a delay halved" "rise and fall swapped" "a path removed" "a gate changed"} {
-    if {![dict exists $damages $what]} { puts "self-test: $what: no such change can be made in $vfile"; continue }
-    set f [check_all [dict get $damages $what] damaged[incr k]]
-    if {[llength $f]} {
-        puts "self-test: $what: caught ([llength $f]): [lindex $f 0]"
-    } else {
-        puts "FAIL: self-test: $what ([file join $run damaged$k.v]) passes these checks"
-        set selfok 0
+    set selfok 1
+    set k 0
+    foreach what {"a delay halved" "rise and fall swapped" "a path removed" "a gate changed"} {
+        if {![dict exists $damages $what]} { puts "self-test: $what: no such change can be made in $vfile"; continue }
+        set f [check_all [dict get $damages $what] damaged[incr k]]
+        if {[llength $f]} {
+            puts "self-test: $what: caught ([llength $f]): [lindex $f 0]"
+        } else {
+            puts "FAIL: self-test: $what ([file join $run damaged$k.v]) passes these checks"
+            set selfok 0
+        }
     }
-}
-exit [expr {!$selfok}]
+    exit [expr {!$selfok}]
+} err]} { puts stderr "verilog_liberty: $err"; exit 2 }

@@ -55,10 +55,10 @@ module dtsaff_1 (INP, INN, CLK, Q, QN);
 	specify
 		(posedge CLK => (Q +: INP)) = (0.6259, 0.4633);
 		(posedge CLK => (QN -: INP)) = (0.6231, 0.4541);
-		$setuphold (posedge CLK, posedge INP, -0.0918, 0.2214, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, negedge INP, -0.1039, 0.2302, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, posedge INN, -0.0954, 0.2221, notifier,,, delayed_CLK, delayed_INN);
-		$setuphold (posedge CLK, negedge INN, -0.1004, 0.2294, notifier,,, delayed_CLK, delayed_INN);
+		$setuphold (posedge CLK, posedge INP, -0.0918, 0.2184, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, negedge INP, -0.1039, 0.2272, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, posedge INN, -0.0954, 0.2191, notifier,,, delayed_CLK, delayed_INN);
+		$setuphold (posedge CLK, negedge INN, -0.1004, 0.2264, notifier,,, delayed_CLK, delayed_INN);
 		$width (posedge CLK, 0.2419, 0, notifier);
 		$width (negedge CLK, 0.1751, 0, notifier);
 	endspecify

@@ -9,11 +9,8 @@ export DESIGN_NICKNAME = spine
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(VULPES_ROOT)/block/spine/spine.v
+# every timing constraint, the clock period too (ABC's included), is there
 export SDC_FILE      = $(VULPES_ROOT)/block/spine/constraint.sdc
-# clock period in ns, read by constraint.sdc; the STA tests state it again
-export CLOCK_PERIOD  = 2.5
-# the same in ps for ABC (the platform's SDC parser reads literals only)
-export ABC_CLOCK_PERIOD_IN_PS = 2500
 
 # The project cells the RTL instantiates, CELL:COUNT (the block tests
 # require each in the routed block, every instance connected)
@@ -39,4 +36,5 @@ export PLACE_DENSITY = 0.60
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL   = 0
 
+# the detailed router's seed, fixed (SPEC.md: block sign-off values)
 export OR_SEED = 1

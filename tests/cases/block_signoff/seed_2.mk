@@ -1,0 +1,1 @@
+export OR_SEED = 2

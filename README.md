@@ -11,19 +11,41 @@ is rebuilt from source.
     make          # every view of every cell
     make test     # every check; ends with "N passed, N failed"
 
-Every corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C) is
-characterised and checked by both. `make block` builds the spine block on
-its own. CI runs `.ci/run`, which installs the Debian packages the checks
-use (`tcl8.6`, `gawk`, `sed`, `make`, `git`; `apt-get` only when one is
-missing), prints `unmet.tsv` (the figures not yet met) and then runs
-`make test`.
+Both set the machine up first (`flow/setup.sh`, idempotent):
 
-Set-up: the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it
-every command stops with `nokit`. The EDA tools are the machine's own
-(Magic 8.3, netgen, KLayout with its Python module in `$PYTHON_EXE`,
-ngspice 45, OpenROAD/OpenSTA, Yosys, Icarus, OpenROAD-flow-scripts in
-`$FLOW_HOME`). KLayout's and Yosys's state goes to `build/.home/`, not
-`HOME`. `make test` runs in 33 minutes pinned to 2 cores (62 CPU-minutes; 12.5 minutes on 8).
+- Debian packages: `tcl8.6`, `make`, `git`, `sed`, `gawk`; when one is
+  missing, `apt-get update` once and `apt-get install -y` of all of them
+  (make itself does this when `tclsh` is missing; `.ci/run` always asks).
+- The tools that come with the machine are checked, each missing one
+  named in its own error: the kit in `$PDK_ROOT/ihp-sg13g2` (default
+  `/opt/pdk`; without it every command stops with `nokit`), Magic, netgen,
+  KLayout, ngspice 45, OpenROAD and OpenSTA, Yosys with `read_slang`,
+  Icarus, the `klayout` and `docopt` modules of `$PYTHON_EXE` (for the
+  kit's `run_drc.py` and `run_lvs.py`), OpenROAD-flow-scripts in
+  `$FLOW_HOME` with its `ihp-sg13g2` platform.
+- The project's Python venv, `build/venv`, over `$PYTHON_EXE`: every
+  Python script (ours and the kit's) runs in it, and the modules our
+  scripts import (`python-requirements.txt`: `klayout`) are installed
+  into it when it cannot import them.
+- Nothing is written into `HOME`: KLayout's, Yosys's and pip's state goes
+  to `build/.home/`. `.ci/run` fails when an empty `HOME` is not empty
+  after the run.
+
+Views are built at every corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast
+1.32 V -40 C) and checked at each. `make block` builds the spine block on
+its own. CI runs `.ci/run`: set-up, `unmet.tsv` (the figures not yet met),
+then `make test`, which runs in two stages: first the central cells (every
+flip-flop with its Liberty arcs) and the routed block, then every other
+test; the second runs only when the first passed, and what did not run
+counts as failed. `make test` takes 37 minutes pinned to 2 cores (`taskset
+-c 0,1`, 70 CPU-minutes), from a fresh clone with an empty `HOME`.
+
+`make findings` writes `doc/kit-findings.md`: the kit's own nearest cells
+(each cell's `compare`, and `sg13g2_inv_1`) through the same checks as
+ours, DRC, abutment, both LVS, extraction and our characterisation, and
+the kit's Liberty against it point by point. `make test` runs their
+physical checks; the characterisation of the kit's flip-flop alone costs
+about 34 CPU-minutes, so it runs here only.
 
 ## Cells
 
@@ -100,6 +122,10 @@ What each step reads, in order:
    datasheets (`make test` checks it with `-check`).
 7. A row cell the block should use goes into `VULPES_CELLS` of
    `block/spine/config.mk` and the block's RTL.
+8. Every cell then gets, with no edit: damaged copies of its GDS, LEF and
+   Liberty that the checks must reject (`damage.report` lists them), the
+   LEF against its layout, the XOR with the kit's cells, and the
+   independent re-measurement of every Liberty entry.
 
 `make` then rebuilds the committed views (`lib/`, `lef/`, `verilog/`,
 `doc/`).
@@ -119,12 +145,17 @@ then fail.
 | `cells/<cell>/<cell>.tcl`, `.cdl` | a cell: Magic Tcl floorplan and hand-written netlist |
 | `tcl/vulpes/layout.tcl` | the layout procedures every cell source uses (rails, taps, devices, gates, wires, pins) |
 | `tcl/vulpes/decl.tcl` | the reader of a cell's declaration (`vs::cell`), for every step |
-| `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
-| `flow/` | Magic build, DRC, extraction and LEF scripts, CDL checker, fault maker, Verilog writer, KLayout abutment and picture scripts |
+| `flow/` | Magic build, DRC, extraction and LEF scripts, CDL checker, fault maker, Verilog writer, KLayout abutment and picture scripts, set-up (`setup.sh`) |
 | `sim/`, `char/` | equivalence and decision benches, characterisation, Liberty writer, kit reference figures (Tcl driving ngspice) |
-| `lib/`, `lef/`, `verilog/`, `doc/` | the views: Liberty per corner, LEF, Verilog with `specify`, datasheets |
-| `block/spine/` | OpenROAD-flow-scripts block: an 8-bit counter through isolo_1 into dtsaff_1 |
+| `lib/`, `lef/`, `verilog/`, `doc/` | the views: Liberty per corner, LEF, Verilog with `specify`, datasheets, findings on the kit's cells (`doc/kit-findings.md`) |
+| `block/spine/` | OpenROAD-flow-scripts block: an 8-bit counter through isolo_1 into dtsaff_1; `constraint.sdc` holds SPEC.md's sign-off values, `signoff.mk` the corners and their OpenRCX rules |
 | `mk/`, `tests/` | the make rules of each step and the checks that judge them |
+| `flow/damage.py`, `mk/damage.mk` | damaged copies of every cell's GDS (`build/damage/`): a space under the rule, a contact removed, two inputs swapped, an inner node cut; DRC, LVS or the extracted simulation must reject each |
+| `tests/lef_layout.py` | the LEF against the layout: pins on their net's metal, OBS over the rest, SIZE the boundary; a copy with a pin moved off must fail |
+| `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
+| `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes; `tests/liberty_agree.tcl` judges the Liberty against it, and damaged copies of the Liberty against it |
+| `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
+| `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `unmet.tsv` | figures not yet met (a header only when all are) |
 
 Build output goes to `build/<cell>/<step>/`, one folder per step.
