@@ -13,9 +13,11 @@ import klayout.db as db
 import kit_layers
 
 
+CHECK = "kit_copy"
+
+
 def stop(msg):
-    sys.stderr.write("kit_copy: %s\n" % msg)
-    sys.exit(2)
+    kit_layers.stop(CHECK, msg)
 
 
 def main():
@@ -64,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        rc = main()
-    except Exception as e:   # a crash is "could not run", never "not met"
-        stop("crashed: %r" % e)
-    sys.exit(rc)
+    kit_layers.run(main, CHECK)

@@ -15,6 +15,7 @@
 # Exit 0: met; 1: not met; 2: could not run or judge (no log or exit
 # status, a rule set that did not complete, not one report database).
 
+source [file join [file dirname [info script]] logged.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 # Faults of the run in RUN; an error when it cannot be judged
@@ -61,10 +62,7 @@ proc run_drc {run gds top mode cmd} {
     set log [file join $run run_drc.log]
     set drc_args [list --path=$gds --topcell=$top --run_dir=$run --mp=1 --density_thr=1]
     if {$mode eq "cell"} { lappend drc_args --no_density }
-    set rc [catch {exec {*}$cmd {*}$drc_args > $log 2>@1} err opts]
-    set code [expr {$rc ? [dict get $opts -errorcode] : {}}]
-    set status [expr {!$rc ? 0 : [lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none ($err)"}]
-    set fh [open $log a]; puts $fh "run_drc.py exit status $status"; close $fh
+    logged::run $log run_drc.py {*}$cmd {*}$drc_args
 }
 
 if {[lindex $argv 0] eq "-judge" && [llength $argv] == 4} {

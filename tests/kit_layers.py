@@ -1,6 +1,7 @@
-# The kit's layer numbers by the kit's names ("Metal1.drawing" -> (8, 0)),
-# read from its KLayout layer properties file (libs.tech/klayout/tech/
-# sg13g2.lyp), for the checks in tests/ that read layouts.
+# Shared by the checks in tests/ that read layouts: the kit's layer
+# numbers by the kit's names ("Metal1.drawing" -> (8, 0)), read from its
+# KLayout layer properties file (libs.tech/klayout/tech/sg13g2.lyp), and
+# how a check exits (0 met, 1 not met, 2 could not run).
 import sys
 import xml.etree.ElementTree as ET
 
@@ -35,3 +36,18 @@ def need(layers, lyp, *names):
             sys.stderr.write("%s: no layer %s\n" % (lyp, n))
             sys.exit(2)
     return [layers[n] for n in names]
+
+
+def stop(check, msg):
+    """CHECK could not run: say why and exit 2."""
+    sys.stderr.write("%s: %s\n" % (check, msg))
+    sys.exit(2)
+
+
+def run(main, check):
+    """Exit with MAIN's status; a crash is "could not run", never "not met"."""
+    try:
+        rc = main()
+    except Exception as e:
+        stop(check, "crashed: %r" % e)
+    sys.exit(rc)

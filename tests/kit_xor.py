@@ -25,8 +25,7 @@ SITE = "CoreSite"
 
 
 def stop(msg):
-    sys.stderr.write("%s: %s\n" % (CHECK, msg))
-    sys.exit(2)
+    kit_layers.stop(CHECK, msg)
 
 
 def load(path, what=""):
@@ -153,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        rc = main()
-    except Exception as e:   # a crash is "could not run", never "not met"
-        stop("crashed: %r" % e)
-    sys.exit(rc)
+    kit_layers.run(main, CHECK)

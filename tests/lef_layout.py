@@ -24,8 +24,7 @@ CHECK = "lef_layout"
 
 
 def stop(msg):
-    sys.stderr.write("%s: %s\n" % (CHECK, msg))
-    sys.exit(2)
+    kit_layers.stop(CHECK, msg)
 
 
 def tokens(path):
@@ -300,8 +299,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        rc = main()
-    except Exception as e:   # a crash is "could not run", never "not met"
-        stop("crashed: %r" % e)
-    sys.exit(rc)
+    kit_layers.run(main, CHECK)

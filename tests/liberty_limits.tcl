@@ -12,6 +12,7 @@
 # 0 violations of each kind, and the design holds at least one instance.
 # Exit 0: met; 1: not met; 2: could not run (no log, a count missing).
 source [file join [file dirname [info script]] .. char liberty_read.tcl]
+source [file join [file dirname [info script]] logged.tcl]
 
 proc run_sta {dir lib kitlib log} {
     file delete -force $dir
@@ -51,11 +52,7 @@ puts \"capacitance violations: \[sta::max_capacitance_violation_count\]\"
 puts \"fanout violations: \[sta::max_fanout_violation_count\]\"
 report_check_types -max_slew -max_capacitance -max_fanout"
     close $fh
-    set rc [catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} err opts]
-    set code [expr {$rc ? [dict get $opts -errorcode] : {}}]
-    set fh [open $log a]
-    puts $fh "sta exit status [expr {!$rc ? 0 : [lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none ($err)"}]"
-    close $fh
+    logged::run $log sta sta -no_init -no_splash -exit $script
 }
 
 # Faults of sta's LOG; an error when it cannot be judged
@@ -63,7 +60,7 @@ proc judge {log} {
     if {![file readable $log]} { error "$log: no sta log" }
     set fh [open $log]; set out [read $fh]; close $fh
     puts $out
-    if {![regexp {sta exit status (\S+)\s*$} $out -> rc]} { error "$log: no exit status of sta" }
+    if {[set rc [logged::status $out sta]] eq ""} { error "$log: no exit status of sta" }
     set faults {}
     if {$rc ne "0"} { lappend faults "sta exited with status $rc" }
     foreach l [split $out \n] { if {[regexp -nocase {warning|error} $l]} { lappend faults $l } }

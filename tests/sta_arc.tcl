@@ -15,6 +15,7 @@
 # Exit 0: met; 1: not met; 2: could not run (no bench figures, no sta
 # log or exit status, any error of this script).
 lappend auto_path [file join [file dirname [info script]] .. tcl]
+source [file join [file dirname [info script]] logged.tcl]
 package require vulpes_decl
 set judge_only [expr {[lindex $argv 0] eq "-judge"}]
 if {$judge_only} { set argv [lrange $argv 1 end] } else { set argv [lassign $argv dir] }
@@ -70,11 +71,7 @@ report_checks -to \[get_pins u_pt/$data\] -format full_clock_expanded -digits 4
 puts \"=== arc\"
 report_dcalc -from \[get_pins u_pt/$clk\] -to \[get_pins u_pt/$q\] -digits 4"
     close $fh
-    set rc [catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} err opts]
-    set code [expr {$rc ? [dict get $opts -errorcode] : {}}]
-    set fh [open $log a]
-    puts $fh "sta exit status [expr {!$rc ? 0 : [lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "none ($err)"}]"
-    close $fh
+    logged::run $log sta sta -no_init -no_splash -exit $script
 }
 
 # Judge sta's LOG at CORNER against the BENCH figures
@@ -83,7 +80,7 @@ proc judge {corner log bench} {
     if {![file readable $log]} { cannot "$log: no sta log" }
     set fh [open $log]; set out [read $fh]; close $fh
     puts $out
-    if {![regexp {sta exit status (\S+)\s*$} $out -> rc]} { cannot "$log: no exit status of sta" }
+    if {[set rc [logged::status $out sta]] eq ""} { cannot "$log: no exit status of sta" }
     if {$rc ne "0"} { bad "$corner: sta exited with status $rc" }
     foreach l [split $out \n] { if {[regexp -nocase {warning|error} $l]} { bad "$corner: $l" } }
     array unset part
