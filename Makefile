@@ -5,7 +5,8 @@ BUILD   ?= build
 LIBNAME := vulpes_shift
 # every corner is characterised and checked in CI
 CORNERS := typ slow fast
-# the corners of the extracted-simulation checks and the block sign-off
+# the corners of the extracted-simulation checks, the targets against the
+# kit cells and the kit findings (the block signs off at block/spine/signoff.mk's)
 SIM_CORNERS := typ slow
 # the committed views of the library
 LIB_LEF  := lef/$(LIBNAME).lef
