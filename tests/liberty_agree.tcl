@@ -6,6 +6,22 @@
 # for internal energy and leakage. Every entry of the cell needs a
 # measurement and every measurement an entry.
 #
+# The entries no number shows, against what the cell was measured to do
+# (rows of unit - and V):
+#   timing_sense, timing_type of every delay arc: the measured ones;
+#   an output's function: at every measured input state (rows level) its
+#     value is the output's measured level; a flip-flop's: the ff group's
+#     next_state, through the output's function of IQ and IQN, gives each
+#     output's level captured for each data state (rows captured), and
+#     clocked_on rises when the measured clock edge does (row clocked_on),
+#     whose pin alone is the Liberty's clock : true;
+#   an isolation cell's roles: with its isolation_cell_enable_pin at one
+#     level every output is the same in every measured state, at the
+#     other level it is the isolation_cell_data_pin's level;
+#   an output's related_power_pin and related_ground_pin: their
+#     voltage_map voltages are the measured high and low levels (rows
+#     rail), within 5 % of the high level.
+#
 #   tclsh tests/liberty_agree.tcl LIB CELL MEASURED
 #
 # Prints a line per entry and the worst of each entry type; exit 0 when
@@ -25,14 +41,20 @@ lassign $argv lib cell mfile
 if {[catch {open $mfile} fh]} { stop "$mfile: cannot read" }
 set lines [split [string trimright [read $fh] \n] \n]; close $fh
 if {[lindex $lines 0] ne [join {entry pin related edge point value unit} \t]} { stop "$mfile:1: not a table of tests/remeasure.tcl" }
-set meas {}
+set meas {}; set beh {}
 set n 1
 foreach l [lrange $lines 1 end] {
     incr n
     set f [split $l \t]
-    if {[llength $f] != 7 || ![string is double -strict [lindex $f 5]]} { stop "$mfile:$n: want 7 fields, the sixth a number: $l" }
+    if {[llength $f] != 7 || ([lindex $f 6] ne "-" && ![string is double -strict [lindex $f 5]])} { stop "$mfile:$n: want 7 fields, the sixth a number: $l" }
     lassign $f entry pin related edge point value unit
-    if {$unit ni {ns pF pJ pW}} { stop "$mfile:$n: unit '$unit'" }
+    if {$unit ni {ns pF pJ pW V -}} { stop "$mfile:$n: unit '$unit'" }
+    if {$unit in {V -}} {
+        set key [list $entry $pin $related $edge]
+        if {[dict exists $beh $key]} { stop "$mfile:$n: $key measured twice" }
+        dict set beh $key [list $value $n]
+        continue
+    }
     set pt {}
     if {$point ne "-"} {
         foreach kv [split $point " "] {
@@ -205,6 +227,11 @@ dict for {key e} $entries {
 foreach key [dict keys $meas] {
     if {![dict exists $entries $key]} { disagree "measured $key ([lindex [dict get $meas $key] 1] [lindex [dict get $meas $key] 2]): the Liberty has no such entry" }
 }
+
+# --- the entries no number shows, against the measured behaviour
+source [file join [file dirname [info script]] liberty_behaviour.tcl]
+behaviour::judge $head $g $beh
+
 puts "worst per entry type (share of the limit, % off, where):"
 foreach kind [lsort [dict keys $worst]] {
     lassign [dict get $worst $kind] r pct what

@@ -12,21 +12,34 @@
 #                      fall_capacitance, exchanged
 #   hold_for_setup     a pin's setup tables replaced by its hold tables
 #   cap_doubled        a pin's capacitance, rise_ and fall_capacitance doubled
-# A damage applies where it moves one of its entries, at the measured
-# point, by more than twice the judge's limit; where it moves none that
-# far (say a swap of two values within tolerance) it is listed as not
-# applying, and where no damage of KIND applies to the cell the output
-# says so. The undamaged Liberty must agree first. Prints, per damage,
-# the judge's lines that caught it. Exit 0 when every damage that applies
-# is caught by a disagreement on a damaged entry, 1 when one is not, 2
-# when the check could not be made.
+#   min_for_max        of a rise and fall pair (as rise_fall_swapped), the
+#                      larger at the measured point replaced by the smaller
+# and the entries no number shows, each damage on one of them:
+#   sense_flipped      an arc's timing_sense: positive and negative_unate
+#                      exchanged, non_unate made positive_unate
+#   edge_swapped       an arc's timing_type rising_edge and falling_edge
+#                      exchanged; the ff group's clocked_on inverted
+#   function_inverted  an output's function inverted; the ff group's
+#                      next_state inverted
+#   roles_swapped      an isolation cell's isolation_cell_enable_pin and
+#                      isolation_cell_data_pin exchanged
+# A damage of a number applies where it moves one of its entries, at the
+# measured point, by more than twice the judge's limit; where it moves
+# none that far (say a swap of two values within tolerance) it is listed
+# as not applying, and where no damage of KIND applies to the cell the
+# output says so; a damage of an entry no number shows always applies.
+# The undamaged Liberty must agree first. Prints, per damage, the
+# judge's lines that caught it. Exit 0 when every damage that applies is
+# caught by a disagreement on a damaged entry, 1 when one is not, 2 when
+# the check could not be made.
 set here [file dirname [info script]]
 source [file join $here .. char liberty_read.tcl]
 
 proc stop {msg} { puts stderr "error: $msg"; exit 2 }
 if {[llength $argv] != 5} { stop "usage: tclsh tests/liberty_damage.tcl KIND LIB CELL MEASURED RUNDIR" }
 lassign $argv kind lib cell mfile dir
-set kinds {delay_halved rise_fall_swapped hold_for_setup cap_doubled}
+set kinds {delay_halved rise_fall_swapped hold_for_setup cap_doubled min_for_max
+    sense_flipped edge_swapped function_inverted roles_swapped}
 if {$kind ni $kinds} { stop "damage '$kind' (known: $kinds)" }
 if {[catch {open $lib} fh]} { stop "$lib: cannot read" }
 set text [read $fh]; close $fh
@@ -112,7 +125,9 @@ proc attr_set {pg name v} {
 # the entry of the other edge: its last word's rise and fall exchanged
 proc other {what} { concat [lrange $what 0 end-1] [string map {rise_ fall_ fall_ rise_ _rise _fall _fall _rise} [lindex $what end]] }
 
-# --- the damages of KIND: list of {label {what damaged-value ...} cell-group}
+# --- the damages of KIND: list of {label {what damaged-value ...}
+# cell-group ?pattern?}, pattern (a damage of an entry no number shows) a
+# regular expression of the judge's line that must catch it
 set damages {}
 foreach s [sites] {
     lassign $s path what grp
@@ -145,6 +160,22 @@ foreach s [sites] {
             set hx [lindex [dict get $at_point [lindex $h 1]] 0]
             lappend damages [list "$what replaced by its hold table" [list $what $hx] [replace $g $path [lreplace [lindex $h 2] 0 0 [lindex $grp 0]]]]
         }
+        min_for_max {
+            if {![regexp {(^| )rise_|_rise$} [lindex $what end]]} continue
+            set o [site [other $what]]
+            if {$o eq ""} continue
+            set ox [lindex [dict get $at_point [other $what]] 0]
+            # the larger at the point takes the smaller's table (value)
+            lassign [expr {$x >= $ox ? [list $s $o $ox] : [list $o $s $x]}] big small sv
+            lassign $big bpath bwhat bgrp
+            lassign $small - swhat sgrp
+            if {[llength $bpath] == 1} {
+                set d [replace $g $bpath [attr_set $bgrp [lindex $bwhat end] [liberty::attr $bgrp [lindex $swhat end]]]]
+            } else {
+                set d [replace $g $bpath [lreplace $sgrp 0 0 [lindex $bgrp 0]]]
+            }
+            lappend damages [list "$bwhat replaced by [lindex $swhat end], the smaller" [list $bwhat $sv] $d]
+        }
         cap_doubled {
             if {$what ne "[lrange $what 0 1] capacitance"} continue
             set pg $grp
@@ -157,6 +188,71 @@ foreach s [sites] {
             lappend damages [list "[lrange $what 0 1] capacitances doubled" $moved [replace $g $path $pg]]
         }
     }
+}
+
+# --- damages of the entries no number shows
+# G with attribute NAME of the group at PATH (a list of subgroup indices,
+# {} the cell) set to V
+proc set_attr {g path name v} {
+    set idx {}
+    foreach p $path { lappend idx 3 $p }
+    lset g {*}$idx [attr_set [lindex $g {*}$idx] $name $v]
+}
+set i 0
+foreach sg [lindex $g 3] {
+    set type [lindex $sg 0]
+    if {$type eq "ff"} {
+        foreach {k kd caught} {clocked_on edge_swapped {ff clocked_on} next_state function_inverted {pin \S+ function .* after the capturing edge}} {
+            set v [liberty::attr $sg $k]
+            if {$kind eq $kd && $v ne ""} {
+                lappend damages [list "ff $k \"$v\" inverted" {} [set_attr $g $i $k "!($v)"] $caught]
+            }
+        }
+    }
+    if {$type eq "pin"} {
+        set pin [lindex $sg 1 0]
+        set f [liberty::attr $sg function]
+        if {$kind eq "function_inverted" && $f ne ""} {
+            lappend damages [list "pin $pin function \"$f\" inverted" {} [set_attr $g $i function "!($f)"] "pin $pin function"]
+        }
+        set j 0
+        foreach tg [lindex $sg 3] {
+            if {[lindex $tg 0] eq "timing"} {
+                set rel [liberty::attr $tg related_pin]
+                set sense [liberty::attr $tg timing_sense]
+                set type [liberty::attr $tg timing_type combinational]
+                if {$kind eq "sense_flipped" && $sense ne ""} {
+                    set new [dict get {positive_unate negative_unate negative_unate positive_unate non_unate positive_unate} $sense]
+                    lappend damages [list "pin $pin $rel timing_sense $sense made $new" {} [set_attr $g [list $i $j] timing_sense $new] "pin $pin \\S+ $rel: timing_sense"]
+                }
+                if {$kind eq "edge_swapped" && $type in {rising_edge falling_edge}} {
+                    set new [dict get {rising_edge falling_edge falling_edge rising_edge} $type]
+                    lappend damages [list "pin $pin $rel timing_type $type made $new" {} [set_attr $g [list $i $j] timing_type $new] "pin $pin \\S+ $rel: timing_type"]
+                }
+            }
+            incr j
+        }
+    }
+    incr i
+}
+if {$kind eq "roles_swapped" && [liberty::attr $g is_isolation_cell] eq "true"} {
+    set d $g; set roles {}
+    set i 0
+    foreach sg [lindex $g 3] {
+        if {[lindex $sg 0] eq "pin"} {
+            foreach {a b} {isolation_cell_enable_pin isolation_cell_data_pin isolation_cell_data_pin isolation_cell_enable_pin} {
+                if {[liberty::attr $sg $a] eq "true"} {
+                    lappend roles "[lindex $sg 1 0] $b"
+                    set pg [lindex $d 3 $i]
+                    lset pg 2 [lmap x [lindex $pg 2] { expr {[lindex $x 0] eq $a ? [list $b true] : $x} }]
+                    lset d 3 $i $pg
+                    break
+                }
+            }
+        }
+        incr i
+    }
+    lappend damages [list "isolation roles exchanged: [join $roles {, }]" {} $d "isolation roles|is_isolation_cell"]
 }
 
 # --- the Liberty text of a cell group
@@ -183,9 +279,9 @@ file mkdir $dir
 file delete {*}[glob -nocomplain -directory $dir {[0-9]*.lib}]
 set applied 0; set missed 0; set n 0
 foreach d $damages {
-    lassign $d label moved grp
+    lassign $d label moved grp pattern
     incr n
-    set far 0
+    set far [expr {$pattern ne ""}]
     foreach {what v} $moved {
         lassign [dict get $at_point $what] x lim
         if {abs($v - $x) > 2 * $lim} { set far 1 }
@@ -201,6 +297,7 @@ foreach d $damages {
     set caught {}
     foreach l [split $out \n] {
         foreach what [dict keys $moved] { if {[string first "DISAGREE $what at " $l] == 0} { lappend caught $l } }
+        if {$pattern ne "" && [regexp "^DISAGREE ($pattern)" $l]} { lappend caught $l }
     }
     if {$rc == 1 && [llength $caught]} {
         puts "caught: $label ($f), by"

@@ -40,7 +40,8 @@ namespace eval rm {
 
 proc rm::row {entry pin related edge point value unit} {
     variable rows
-    lappend rows [join [list $entry $pin $related $edge $point [format %.6g $value] $unit] \t]
+    if {$unit ne "-"} { set value [format %.6g $value] }
+    lappend rows [join [list $entry $pin $related $edge $point $value $unit] \t]
 }
 # "slew=0.2501 load=0.05": slews in ns (from s), loads in pF (from F)
 proc rm::point {args} {

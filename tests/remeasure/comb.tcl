@@ -1,42 +1,23 @@
 # A cell without state (tests/remeasure.tcl): combinational, isolation
-# and level-shifter cells, from the outputs' functions.
-#   arcs: every input a function reads, to that output, the other inputs
-#     at their first values (counting up, the first input the highest
-#     bit) that let it through; the input from a kit inverter tuned to
-#     the point's slew, the outputs loaded with the point's load; one
-#     copy per arc and input edge. Delay 50 % to 50 % of each pin's
-#     supply, transition 20-80 %, internal energy: what the supplies
-#     deliver from the input edge until all has settled, less C * V * dV
-#     of an output that rises.
-#   leakage at every input state; capacitance of each input in the state
-#     of its first arc (static.tcl).
-
-# Value (0|1) of Liberty function F with VALUES (pin -> 0|1): names, 0, 1,
-# ! & * | + ^ and parentheses, two operands side by side an AND.
-proc rm::fn {f values} {
-    set e ""; set prev op
-    foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&*|+^()]|\S} $f] {
-        set operand [regexp {^([A-Za-z_01]|[(!])} $t]
-        if {$operand && $prev eq "val"} { append e " && " }
-        switch -regexp -- $t {
-            {^[A-Za-z_]} {
-                if {![dict exists $values $t]} { fail "function '$f': no value for $t" }
-                append e [dict get $values $t]; set prev val
-            }
-            {^[01]$} { append e $t; set prev val }
-            {^[&*]$} { append e " && "; set prev op }
-            {^[|+]$} { append e " || "; set prev op }
-            {^\^$} { append e " ^ "; set prev op }
-            {^!$} { append e "!"; set prev op }
-            {^\($} { append e "("; set prev op }
-            {^\)$} { append e ")"; set prev val }
-            default { fail "function '$f': unexpected '$t'" }
-        }
-    }
-    if {[catch {expr $e} v]} { fail "function '$f': $v" }
-    expr {$v ? 1 : 0}
-}
-proc rm::names {f} { lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $f] }
+# and level-shifter cells. What the cell does is measured, not read from
+# its declaration:
+#   truth table: every input state held (static.tcl): each output's
+#     level (rows level), its voltage high and low in the first state
+#     (counting up) it is high or low (rows rail), leakage of every state.
+#   arcs: every input on which an output's level depends in some state,
+#     to that output; sense from the truth table (positive_unate when the
+#     output never falls as the input rises, negative_unate never rises,
+#     else non_unate; rows timing_sense, timing_type combinational). Each
+#     arc is driven in the first state of the other inputs (counting up,
+#     the first input the highest bit) in which it moves the output; the
+#     input from a kit inverter tuned to the point's slew, the outputs
+#     loaded with the point's load; one copy per arc and input edge. The
+#     output must then make the edge the truth table gives. Delay 50 % to
+#     50 % of each pin's supply, transition 20-80 %, internal energy: what
+#     the supplies deliver from the input edge until all has settled, less
+#     C * V * dV of an output that rises.
+#   capacitance of each input in the state of its first arc, from that
+#     state's hold.
 
 # Assignments of PINS, counting up (the first pin the highest bit)
 proc rm::counting {pins} {
@@ -49,25 +30,34 @@ proc rm::counting {pins} {
     return $out
 }
 
-# Arcs: list of {FROM TO SENSE SIDE}, SIDE pin -> 0|1
-proc rm::comb_arcs {} {
-    variable cell
+# A state's key in the truth table: its inputs' levels in port order
+proc rm::key {st} { join [lmap p [pins I] { dict get $st $p }] "" }
+
+# Arcs from the truth table: list of {FROM TO SENSE SIDE}, SIDE pin ->
+# 0|1 the first state of the other inputs in which FROM moves TO, SENSE
+# how it moves it there; and the rows of each arc's overall sense
+proc rm::comb_arcs {{rows 0}} {
+    variable truth; variable cell
     set ins [pins I]
     set arcs {}
     foreach o [pins O] {
-        set f [dict get $cell func $o]
-        foreach p [names $f] {
-            if {$p ni $ins} { fail "[dict get $cell name]: the function of $o reads $p, not an input" }
+        foreach p $ins {
+            set first ""; set up 0; set down 0
             foreach side [counting [lsearch -all -inline -not -exact $ins $p]] {
-                set hi [fn $f [dict replace $side $p 1]]
-                if {$hi != [fn $f [dict replace $side $p 0]]} {
-                    lappend arcs [list $p $o [expr {$hi ? "positive_unate" : "negative_unate"}] $side]
-                    break
-                }
+                set d [expr {[dict get $truth [key [dict replace $side $p 1]] $o] - [dict get $truth [key [dict replace $side $p 0]] $o]}]
+                if {$d == 0} continue
+                if {$d > 0} { incr up } else { incr down }
+                if {$first eq ""} { set first [list $p $o [expr {$d > 0 ? "positive_unate" : "negative_unate"}] $side] }
+            }
+            if {$first eq ""} continue
+            lappend arcs $first
+            if {$rows} {
+                row timing_sense $o $p - - [expr {!$down ? "positive_unate" : !$up ? "negative_unate" : "non_unate"}] -
+                row timing_type $o $p - - combinational -
             }
         }
     }
-    if {![llength $arcs]} { fail "[dict get $cell name]: no input reaches an output" }
+    if {![llength $arcs]} { fail "[dict get $cell name]: no input moves an output" }
     return $arcs
 }
 
@@ -82,11 +72,39 @@ proc rm::comb_copy {corner arc d c tend} {
 }
 
 proc rm::comb {dir corner netlist} {
-    foreach step {comb_timing comb_static} { timed $step $dir $corner $netlist }
+    foreach step {comb_truth comb_timing comb_caps} { timed $step $dir $corner $netlist }
+}
+# Every input state held: the truth table, the outputs' rails, leakage
+proc rm::comb_truth {dir corner netlist} {
+    variable truth; variable ends; variable cell
+    set states [counting [pins I]]
+    set holds [lmap st $states { list [when $st] [dict map {p l} $st { list dc [expr {$l * [pinv $corner $p]}] }] {} }]
+    set held [holds $dir $corner $netlist $holds]
+    set truth {}; set ends {}; set rails {}; set leaks {}
+    foreach st $states h $held {
+        set lv [lindex $h 1]
+        set levels [dict map {o x} $lv { lindex $x 0 }]
+        dict set truth [key $st] $levels
+        dict set ends [key $st] [lindex $h 2]
+        lappend leaks [list [when [dict merge $st $levels]]]
+        dict for {o x} $lv {
+            lassign $x l v
+            row level $o [when $st] - - $l -
+            set r [list $o [expr {$l ? "high" : "low"}]]
+            if {![dict exists $rails $r]} { dict set rails $r $v }
+        }
+    }
+    leakage $leaks $held
+    foreach o [pins O] {
+        foreach r {high low} {
+            if {![dict exists $rails [list $o $r]]} { fail "[dict get $cell name]: $o is never $r in any input state" }
+            row rail $o - $r - [dict get $rails [list $o $r]] V
+        }
+    }
 }
 proc rm::comb_timing {dir corner netlist} {
     variable slew; variable load
-    set arcs [comb_arcs]
+    set arcs [comb_arcs 1]
     # input edge at 0.1 ns; all settled 4 ns later (checked)
     set tend 4.1e-9
     set edges {}
@@ -107,7 +125,7 @@ proc rm::comb_timing {dir corner netlist} {
         set to_t [cross $w v([node $to $k]) [expr {$vo / 2}] $od 0]
         set so [slew $w v([node $to $k]) $vo $od 0]
         if {$ti eq "" || $si eq ""} { fail "$where: no $d edge of $from" }
-        if {$to_t eq "" || $so eq ""} { fail "$where: $to does not $od after $from ${d}s" }
+        if {$to_t eq "" || $so eq ""} { fail "$where: $to does not $od after $from ${d}s, as the truth table has it" }
         set v0 [at $w v([node $to $k]) 0.1e-9]
         lassign [span $w v([node $to $k]) [expr {$tend - 0.3e-9}] $tend] lo hi
         set want [expr {$od eq "rise" ? $vo : 0}]
@@ -122,26 +140,17 @@ proc rm::comb_timing {dir corner netlist} {
         row internal_power $to $from $od $pt [expr {$e * 1e12}] pJ
     }
 }
-# leakage at every input state, capacitance in the first arc's state
-proc rm::comb_static {dir corner netlist} {
-    variable cell
+# capacitance of each input in its first arc's state, from that state's hold
+proc rm::comb_caps {dir corner netlist} {
+    variable cell; variable truth; variable ends
     set arcs [comb_arcs]
-    set leaks {}
-    foreach st [counting [pins I]] {
-        set in [dict map {p l} $st { list dc [expr {$l * [pinv $corner $p]}] }]
-        set outs {}
-        foreach o [pins O] { dict set outs $o [fn [dict get $cell func $o] $st] }
-        lappend leaks [list [when [dict merge $st $outs]] $in $outs]
-    }
-    set caps {}
+    set caps {}; set from {}
     foreach p [pins I] {
         set arc [lsearch -inline -index 0 $arcs $p]
-        if {$arc eq ""} { fail "[dict get $cell name]: input $p reaches no output" }
+        if {$arc eq ""} { fail "[dict get $cell name]: input $p moves no output" }
         set st [dict merge [lindex $arc 3] [list $p 0]]
-        set in [dict map {q l} $st { list dc [expr {$l * [pinv $corner $q]}] }]
-        set outs {}
-        foreach o [pins O] { dict set outs $o [fn [dict get $cell func $o] $st] }
-        lappend caps [list $p $in $outs]
+        lappend caps [list $p [dict map {q l} $st { list dc [expr {$l * [pinv $corner $q]}] }] [dict get $truth [key $st]]]
+        lappend from [dict get $ends [key $st]]
     }
-    static $dir $corner $netlist $leaks $caps
+    caps $dir $corner $netlist $caps $from
 }

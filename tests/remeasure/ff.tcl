@@ -20,6 +20,14 @@
 #     rises); the clock's passive rising and falling edges are its pin's.
 #   references (load cons_load): CLK->outputs with the data settled
 #     opposite to Q, under each clock driving cell.
+#   behaviour, as measured: the clock's falling edge with the data
+#     opposite to Q moves no output (a copy of its own), its rising edge
+#     does (the arcs): rows clocked_on (rise), timing_type rising_edge
+#     and timing_sense of every output (non_unate when it rose in one arc
+#     and fell in the other); each output's level after the rising edge
+#     for each data value (rows captured, the state of the data pins);
+#     each output's voltage high and low in the first state it is
+#     (rows rail).
 #   setup: the data edge x before the clock; passes when every output
 #     takes the new value, crossing 50 % within pushout times its
 #     reference, and ends within glitch of its rail. hold: the larger of
@@ -134,18 +142,23 @@ proc rm::ff_states {dir corner netlist} {
             }
         }
     }
+    set rails {}
     foreach r [simulate $dir state $corner $netlist $copies 50e-12] key $keys {
         lassign $r w k where
         set ic {}
         foreach o [pins O] {
             set v [pinv $corner $o]
             set x [at $w v([node $o $k]) $tstate]
-            if {abs($x - [outl $o [lindex $key 2]] * $v) > 0.05 * $v} { fail "$where: $o at $x V, not in the state $key" }
+            set l [outl $o [lindex $key 2]]
+            if {abs($x - $l * $v) > 0.05 * $v} { fail "$where: $o at $x V, not in the state $key" }
             dict set ic pins $o $x
+            set rk [list $o [expr {$l ? "high" : "low"}]]
+            if {![dict exists $rails $rk]} { dict set rails $rk $x }
         }
         foreach n $inner { dict set ic inner $n [at $w v(x$k.$n) $tstate] }
         dict set states $key $ic
     }
+    dict for {rk x} $rails { row rail [lindex $rk 0] - [lindex $rk 1] - $x V }
 }
 
 # The outputs of copy K hold state Q (within 10 %) at tready
@@ -225,20 +238,24 @@ proc rm::ff_fixed {dir corner netlist} {
     set tend [expr {$tready + $tq}]
     set what {}; set copies {}
     foreach v {0 1} {
-        foreach kind {arc ref_rise ref_fall prise pfall} {
-            set key [expr {$kind in {ref_fall pfall} ? "fall" : "rise"}]
-            set c [expr {$kind eq "pfall"}]
+        foreach kind {arc ref_rise ref_fall prise pfall nfall} {
+            set key [expr {$kind in {ref_fall pfall nfall} ? "fall" : "rise"}]
+            set c [expr {$kind in {pfall nfall}}]
             set st [list $c $v [expr {$kind in {prise pfall} ? $v : !$v}]]
             set l [expr {$kind in {ref_rise ref_fall} ? $cons_load : $load}]
             lappend copies [ff_copy $corner $st [list $key [list $tready [expr {!$c}]]] {rise {}} $l $tend]
             lappend what [list $kind $v $st]
         }
     }
-    set arcs {}; set energy {}
+    set arcs {}; set energy {}; set after {}
     foreach r [simulate $dir fixed $corner $netlist $copies 50e-12] wh $what {
         lassign $r w k where
         lassign $wh kind v st
         ff_ready $corner $w $k $where [lindex $st 2]
+        if {$kind eq "nfall"} {
+            if {![ff_held $corner $w $k [lindex $st 2] $tready $tend 0.02]} { fail "$where: an output moved on the clock's falling edge" }
+            continue
+        }
         set e [energy $w $k $corner $tready $tend]
         if {$kind in {prise pfall}} {
             if {![ff_held $corner $w $k $v $tready $tend 0.02]} { fail "$where: an output moved on a passive clock edge" }
@@ -252,6 +269,7 @@ proc rm::ff_fixed {dir corner netlist} {
         lassign [ff_clkq $corner $w $k $where $v rise] tc sc out
         if {$kind eq "arc"} {
             dict set arcs $v [list $sc $out $e]
+            foreach o [pins O] { dict set after $v $o [expr {[at $w v([node $o $k]) $tend] > [pinv $corner $o] / 2}] }
         } else {
             set key [string range $kind 4 end]
             dict set refs [list $key $v] $out
@@ -259,6 +277,7 @@ proc rm::ff_fixed {dir corner netlist} {
         }
     }
     set clk [role clock]
+    behaviour $after
     foreach v {0 1} {
         lassign [dict get $arcs $v] sc out
         foreach o [pins O] {
@@ -280,6 +299,24 @@ proc rm::ff_fixed {dir corner netlist} {
             if {[outl $o $v]} { set en [expr {$en - $load * [pinv $corner $o] ** 2}] }
         }
         row internal_power $iq $clk $e [point slew $sc load $load] [expr {($en - [dict get $passive rise]) * 1e12}] pJ
+    }
+}
+# Rows of what the clock's rising edge did: AFTER, data value (of the
+# next_state pin) -> output -> level after it, each output having moved
+# from the other level (ff_fixed's arcs, whose falling edges move none)
+proc rm::behaviour {after} {
+    set clk [role clock]
+    row clocked_on $clk - - - rise -
+    foreach v {0 1} {
+        set data {}
+        foreach p [datapins] { dict set data $p [datal $p $v] }
+        foreach o [pins O] { row captured $o [when $data] - - [dict get $after $v $o] - }
+    }
+    foreach o [pins O] {
+        set moves [lsort -unique [lmap v {0 1} { dict get $after $v $o }]]
+        if {[llength $moves] != 2} { fail "[dict get $rm::cell name]: $o took the same level for both data values" }
+        row timing_type $o $clk - - rising_edge -
+        row timing_sense $o $clk - - non_unate -
     }
 }
 # element-wise mean of a list of equal lists of numbers

@@ -3,7 +3,8 @@
 #     (a flip-flop's) and holds them for hold: floating nodes of a clocked
 #     cell drift for about a millisecond before they settle (a sense
 #     amplifier with CLK high and the data changed after the edge turns a
-#     clamp half on). Its outputs must then be at the state's levels.
+#     clamp half on). Each output must then be within 5 % of a rail: the
+#     level measured, which must be the state's where the caller gives one.
 #   leakage: the mean power all supplies deliver over the last fifth of
 #     the hold, settled: within 2 % (and 1 pW) of the mean over the fifth
 #     before its half.
@@ -55,38 +56,62 @@ proc rm::last {src} {
 # leakage_power per WHEN, cell_leakage_power (their mean),
 # rise_capacitance, fall_capacitance, capacitance (their mean).
 proc rm::static {dir corner netlist leaks caps} {
+    set held [holds $dir $corner $netlist [concat $leaks $caps]]
+    leakage $leaks [lrange $held 0 [llength $leaks]-1]
+    caps $dir $corner $netlist $caps [lmap h [lrange $held [llength $leaks] end] { lindex $h 2 }]
+}
+# Rows leakage_power of each of LEAKS from its hold HELD, and their mean
+proc rm::leakage {leaks held} {
+    set sum 0.0
+    foreach s $leaks h $held {
+        row leakage_power - [lindex $s 0] - - [expr {[lindex $h 0] * 1e12}] pW
+        set sum [expr {$sum + [lindex $h 0]}]
+    }
+    row cell_leakage_power - - - - [expr {$sum / [llength $leaks] * 1e12}] pW
+}
+
+# Hold each of STATES ({WHEN INPUTS OUTS} as LEAKS above, OUTS possibly
+# empty): per state {P LEVELS END}, P the mean power settled, LEVELS
+# output -> {0|1 V} as measured, END the nodes when the hold ends (copy
+# key ic).
+proc rm::holds {dir corner netlist states} {
     variable hold
     set inner [inner_nodes $netlist]
     set copies {}
-    foreach s [concat $leaks $caps] {
+    foreach s $states {
         lappend copies [dict create inputs [lindex $s 1] load 1e-15 tend $hold inner $inner]
     }
     set res [simulate $dir hold $corner $netlist $copies [expr {$hold / 200}] {abstol=1e-14 method=gear}]
-    set sum 0.0
-    set ends {}
-    foreach s [concat $leaks $caps] r $res {
+    set out {}
+    foreach s $states r $res {
         lassign $r w k where
-        set end {}
-        dict for {o l} [lindex $s 2] {
+        lassign $s when - outs
+        set end {}; set lv {}
+        foreach o [pins O] {
             set v [pinv $corner $o]
             set x [at $w v([node $o $k]) $hold]
-            if {abs($x - $l * $v) > 0.05 * $v} { fail "$where: $o at $x V after the hold, not in the state [lindex $s 0]" }
+            set l [expr {$x > 0.95 * $v ? 1 : $x < 0.05 * $v ? 0 : ""}]
+            if {$l eq ""} { fail "$where: $o at $x V after the hold, at neither rail (state $when)" }
+            if {[dict exists $outs $o] && [dict get $outs $o] != $l} { fail "$where: $o at $x V after the hold, not in the state $when" }
+            dict set lv $o [list $l $x]
             dict set end pins $o $x
         }
         foreach n $inner { dict set end inner $n [at $w v(x$k.$n) $hold] }
-        lappend ends $end
-        if {[llength $ends] > [llength $leaks]} continue
         set p [expr {[energy $w $k $corner [expr {0.8 * $hold}] $hold] / (0.2 * $hold)}]
         set p2 [expr {[energy $w $k $corner [expr {0.3 * $hold}] [expr {0.5 * $hold}]] / (0.2 * $hold)}]
         if {abs($p - $p2) > 0.02 * abs($p) + 1e-12} {
             fail "$where: leakage not settled in [expr {$hold * 1e3}] ms ([num $p2] W before half, [num $p] W at the end)"
         }
-        row leakage_power - [lindex $s 0] - - [expr {$p * 1e12}] pW
-        set sum [expr {$sum + $p}]
+        lappend out [list $p $lv $end]
     }
-    row cell_leakage_power - - - - [expr {$sum / [llength $leaks] * 1e12}] pW
+    return $out
+}
+
+# Capacitance of each of CAPS ({PIN INPUTS ...}) from the nodes ENDS of
+# its hold
+proc rm::caps {dir corner netlist caps ends} {
     set copies {}
-    foreach c $caps end [lrange $ends [llength $leaks] end] {
+    foreach c $caps end $ends {
         lassign $c pin in
         set in [dict map {p src} $in { list dc [last $src] }]
         dict set in $pin [list wave 0 [list 0.5e-9 [pinv $corner $pin] 2.5e-9 0]]

@@ -7,6 +7,8 @@ library (agree) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  voltage_map (VDD, 1.20);
+  voltage_map (VSS, 0);
   lu_table_template (d2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -21,14 +23,26 @@ library (agree) {
   }
   cell (agree_1) {
     cell_leakage_power : 100;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : "VDD";
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : "VSS";
+    }
     pin (A) {
       direction : "input";
       capacitance : 0.002;
     }
     pin (X) {
       direction : "output";
+      function : "A";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
       timing () {
         related_pin : "A";
+        timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (d2x2) {
           values ("0.1, 0.3", "0.3, 0.5");

@@ -125,7 +125,10 @@ What each step reads, in order:
 8. Every cell then gets, with no edit: damaged copies of its GDS, LEF and
    Liberty that the checks must reject (`damage.report` lists them), the
    LEF against its layout, the XOR with the kit's cells, and the
-   independent re-measurement of every Liberty entry.
+   independent re-measurement of every Liberty entry and of what the
+   cell does, against which the Liberty's and the Verilog's entries that
+   no number shows are judged (timing sense and type, functions, the ff
+   group and clock, isolation roles, each output's supplies).
 
 `make` then rebuilds the committed views (`lib/`, `lef/`, `verilog/`,
 `doc/`).
@@ -153,7 +156,10 @@ then fail.
 | `flow/damage.py`, `mk/damage.mk` | damaged copies of every cell's GDS (`build/damage/`): a space under the rule, a contact removed, two inputs swapped, an inner node cut; DRC, LVS or the extracted simulation must reject each |
 | `tests/lef_layout.py` | the LEF against the layout: pins on their net's metal, OBS over the rest, SIZE the boundary; a copy with a pin moved off must fail |
 | `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
-| `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes; `tests/liberty_agree.tcl` judges the Liberty against it, and damaged copies of the Liberty against it |
+| `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes, and what the cell does without reading its declaration's functions: a cell without state's truth table (every input state held), hence its arcs and their senses; a flip-flop's capturing edge (its rising edge moves the outputs, its falling edge with the data opposite does not) and the level each output takes for each data value; each output's high and low voltage |
+| `tests/liberty_agree.tcl`, `tests/liberty_behaviour.tcl` | the Liberty against the re-measurement: every number, and every entry no number shows (timing_sense, timing_type, function, ff group and `clock`, isolation enable and data pins, related power and ground pins); `tests/liberty_damage.tcl` damaged copies of each (a delay halved, rise and fall swapped, hold for setup, capacitance doubled, the smaller edge for the larger, a sense flipped, an edge swapped, a function inverted, isolation roles exchanged), each of which it must reject |
+| `tests/verilog_behaviour.tcl` | the Verilog's specify block against the re-measurement: each path's polarity, edge and data sense |
+| `tests/liberty_reject.tcl`, `mk/shared_cases.mk` | a changed Liberty file or cell source (the inputs of `../shared/cases/c-2/`, run by `make test` from there) must make the Liberty disagree with the re-measurement; the Liberty written from each cell's own source must not |
 | `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
 | `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `unmet.tsv` | figures not yet met (a header only when all are) |
