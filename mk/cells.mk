@@ -15,6 +15,8 @@ include $(BUILD)/cells.mk
 
 # cells by what they are
 FLIPFLOPS := $(foreach c,$(CELLS),$(if $(filter flipflop,$(kind.$(c))),$(c)))
+# the central cells: the mission's first release, checked first
+CENTRAL   := $(foreach c,$(CELLS),$(if $(filter 1,$(release.$(c))),$(c)))
 COMBS     := $(filter-out $(FLIPFLOPS),$(CELLS))
 SENSE     := $(foreach c,$(CELLS),$(if $(filter 1,$(sense.$(c))),$(c)))
 # the kit cells our benches also run on: those compared with a cell

@@ -4,6 +4,8 @@
 # and the extracted simulation against the Verilog model, and a sense
 # amplifier's fault also its decision bench.
 FAULTS := $(shell awk '!/^[ \t]*(\#|$$)/ { print $$1 ":" $$2 }' tests/cases/faults/planted.tcl)
+# faults_of.<cell>: the faults planted in that cell
+$(foreach f,$(FAULTS),$(eval faults_of.$(word 2,$(subst :, ,$(f))) += $(word 1,$(subst :, ,$(f)))))
 fault_dir = $(BUILD)/faults/$(1)
 fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
 

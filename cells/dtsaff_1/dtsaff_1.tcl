@@ -20,6 +20,7 @@ package require vulpes_layout
 vs::cell dtsaff_1 {
     title     "Double-tail sense-amplifier flip-flop"
     kind      flipflop
+    release   1
     site      CoreSite
     supplies  {VDD primary_power VSS primary_ground}
     pins {

@@ -23,6 +23,7 @@ package require vulpes_layout
 vs::cell isolo_1 {
     title     "Isolation cell, output clamped to 0"
     kind      isolation
+    release   1
     site      CoreSite
     supplies  {VDD primary_power VSS primary_ground}
     pins {

@@ -6,6 +6,7 @@
 #   vs::cell isolo_1 {
 #       title     "Isolation cell, output clamped to 0"
 #       kind      isolation       ;# combinational flipflop isolation level_shifter
+#       release   1               ;# 1 the first release (central: checked first), 2 (the default), 3 option
 #       site      CoreSite        ;# a site of decl::sites
 #       supplies  {VDD primary_power VSS primary_ground}
 #       pins      {A {VDD "data"} ISO {VDD "enable"} X {VDD "output"}}
@@ -36,8 +37,11 @@ package provide vulpes_decl 1.0
 namespace eval decl {
     variable sites {CoreSite {0.48 3.78}}
     variable kinds {combinational flipflop isolation level_shifter}
+    # the mission's parts: 1 the five cells that come first (make test
+    # checks them in its first stage), 2 the next release, 3 the option
+    variable releases {1 2 3}
     variable pg_types {primary_power primary_ground}
-    variable keys {title kind site supplies pins function ff complement sense
+    variable keys {title kind release site supplies pins function ff complement sense
         isolation compare footprint description truth}
     variable required {title kind site supplies pins function compare footprint description}
 }
@@ -63,7 +67,7 @@ proc decl::block {src} {
 }
 
 proc decl::parse {src} {
-    variable keys; variable required; variable kinds; variable sites; variable pg_types
+    variable keys; variable required; variable kinds; variable sites; variable pg_types; variable releases
     lassign [block $src] cmd line
     if {[catch {lindex $cmd 0} w] || [llength $cmd] != 3} {
         fail $src $line "want: vs::cell NAME {key value ...}"
@@ -81,6 +85,8 @@ proc decl::parse {src} {
         if {![dict exists $d $k]} { fail $src $line "vs::cell $name: no '$k'" }
     }
     if {[dict get $d kind] ni $kinds} { fail $src $line "kind '[dict get $d kind]' (known: $kinds)" }
+    if {![dict exists $d release]} { dict set d release 2 }
+    if {[dict get $d release] ni $releases} { fail $src $line "release '[dict get $d release]' (known: $releases)" }
     if {![dict exists $sites [dict get $d site]]} { fail $src $line "site '[dict get $d site]' (known: [dict keys $sites])" }
     if {[catch {dict size [dict get $d supplies]}]} { fail $src $line "supplies: want PIN PG_TYPE pairs" }
     dict for {p t} [dict get $d supplies] {

@@ -34,10 +34,12 @@ Both set the machine up first (`flow/setup.sh`, idempotent):
 Views are built at every corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast
 1.32 V -40 C) and checked at each. `make block` builds the spine block on
 its own. CI runs `.ci/run`: set-up, `unmet.tsv` (the figures not yet met),
-then `make test`, which runs in two stages: first the central cells (every
-flip-flop with its Liberty arcs) and the routed block, then every other
-test; the second runs only when the first passed, and what did not run
-counts as failed. `make test` takes 37 minutes pinned to 2 cores (`taskset
+then `make test`, which runs in two stages: first every check of the
+central cells (those whose declaration says `release 1`: the mission's
+five first cells) and of their planted faults, every flip-flop with its
+Liberty arcs, the library's Liberty, the routed block and the issues'
+cases, then every other test; the second runs only when the first
+passed, and what did not run counts as failed. `make test` takes 37 minutes pinned to 2 cores (`taskset
 -c 0,1`, 70 CPU-minutes), from a fresh clone with an empty `HOME`.
 
 `make findings` writes `doc/kit-findings.md`: the kit's own nearest cells
@@ -87,6 +89,7 @@ takes every folder holding both.
 |---|---|---|---|
 | `title` | every cell | one line: the datasheet's heading | datasheet |
 | `kind` | every cell | `combinational`, `flipflop`, `isolation` or `level_shifter` | make (which benches and checks), `char/char.tcl` (`comb.tcl` or `ff.tcl`), Liberty |
+| `release` | optional | the mission's part: `1` the first five cells (central: `make test` checks them in its first stage), `2` the next release (the default), `3` the option | make (the stages of `make test`) |
 | `site` | every cell | a site of `decl::sites` (`CoreSite`) | make, datasheet (against the LEF) |
 | `supplies` | every cell | each supply pin and its pg_type (`primary_power`, `primary_ground`); its voltage is the corner's of that name in `mk/corners.mk` | benches, Liberty `pg_pin`, datasheet |
 | `pins` | every cell | each signal pin: `{SUPPLY "description"}`, the supply it swings to | benches, Liberty `related_power_pin`, datasheet |
