@@ -38,7 +38,7 @@
 #   a measured value: within, beyond half a unit in the last printed
 #     digit, what two independent benches give apart (this bench and
 #     char/'s, measured at every corner; README): a time 3 ps; an energy
-#     3 %; the kit bench's delays 2 %, capacitances 2 %, leakage 3 %
+#     3 %; the kit bench's delays, capacitances and leakage 1 %
 # The page's stated conditions must be the point the bench measured at,
 # and its corner lines the corners of mk/corners.mk.
 # unmet.tsv: a row "CELL FIGURE ..." whose measured column holds numbers
@@ -71,7 +71,7 @@ if {[catch {
 # --- limits (README, tests/cases/datasheet_agree/)
 set lim_lib 0.6
 set lim_bench {time 0.003 energy 0.03}
-set lim_kitbench {time 0.02 cap 0.02 leakage 0.03}
+set lim_kitbench {time 0.01 cap 0.01 leakage 0.01}
 
 # --- arguments
 set pages {}; set corners {}; set unmet ""

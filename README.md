@@ -70,6 +70,58 @@ Without mismatch, dtsaff_1 resolves +-1 mV at a 0.9 V common mode at the
 typical and slow corners (extracted, any previous state: the decision
 bench). Its input-referred offset is not measured yet (`unmet.tsv`).
 
+## What judges the figures
+
+Every number of a datasheet, of the README's cell table (written from the
+datasheets: `readme.table` checks it) and of `unmet.tsv` is checked:
+
+- the Liberty entries (each table, capacitance, leakage) against an
+  independent re-measurement, `tests/remeasure.tcl` (no code of `char/`
+  or `sim/`), between the index points: `<cell>.liberty_remeasure_<corner>`
+  (`tests/liberty_agree.tcl`; 5 % or 2 ps, 5 % capacitances, 10 % energy
+  and leakage);
+- each page, the committed one and the one written again from the
+  current figures: `<cell>.datasheet_agree` (`tests/datasheet_agree.tcl`).
+  Figures that are Liberty entries at the stated point (area, CLK->Q and
+  A->X delays, leakage, input capacitances) against the built Liberty read
+  there, and the kit cell's "(Liberty)" column against the kit's Liberty
+  file, read by the judge itself: the page must print the value rounded
+  (within 0.6 of a unit in its last digit). Figures that are not Liberty
+  entries (a flip-flop's energy per cycle toggling and holding at 1 fF,
+  setup and hold at the stated slews as the largest over edges and data
+  pins without the guard band, and their sum; the kit cell's "(our
+  bench)" column) against `tests/remeasure_figures.tcl`, the bench of
+  `tests/remeasure/` at the page's stated point, within 3 ps for a time
+  and 3 % for an energy (the kit bench: 1 % for delays, capacitances and
+  leakage), beyond half a unit of the printed last digit. The limits are
+  two to four times what the two benches give apart (below), and far
+  inside a factor of 2, setup printed for hold, or the smaller data
+  edge's setup or hold for the larger one (dtsaff_1 typ: setup -0.1039 against
+  -0.0918 ns; hold, INP rising 0.207 against 0.215 ns);
+- `unmet.tsv`: a row of a cell whose measured column holds numbers (area,
+  leakage, delays at the worst table point, energy per cycle, setup + hold
+  window, pin capacitance) is judged by the same test as the page's
+  figure; whether the row belongs there at all, by `targets`.
+
+What the two independent benches give apart at the stated point (`char/`
+against `tests/remeasure_figures.tcl`, dtsaff_1, the clock low 10 ns
+before each edge in both; the bench counts each edge's energy over 4 ns,
+`char/` over 0.9 ns after a falling edge, where a tail of about 0.5 fJ
+remains, most of the holding energy's difference):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| setup | +1.50 ps | +0.08 ps | +0.96 ps |
+| hold | -0.24 ps | -0.74 ps | -0.27 ps |
+| energy per cycle, toggling | +0.17 % | +0.61 % | +0.36 % |
+| energy per cycle, holding | +1.12 % | +1.83 % | +1.43 % |
+| sg13g2_and2_1, delays (the largest) | -0.18 % | -0.24 % | -0.23 % |
+| sg13g2_and2_1, capacitances, leakage | -0.06 %, 0 | +0.26 %, 0 | +0.03 %, 0 |
+
+The datasheets state no clock period: with the clock low 5 ns before the
+edge instead of 10 ns, dtsaff_1's hold at the slow corner is 4.4 ps
+smaller.
+
 ## Adding a cell
 
 A cell is two files in `cells/<cell>/`, and nothing else names it: make
@@ -154,6 +206,7 @@ then fail.
 | `tests/lef_layout.py` | the LEF against the layout: pins on their net's metal, OBS over the rest, SIZE the boundary; a copy with a pin moved off must fail |
 | `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
 | `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes; `tests/liberty_agree.tcl` judges the Liberty against it, and damaged copies of the Liberty against it |
+| `tests/remeasure_figures.tcl`, `tests/datasheet_agree.tcl`, `mk/views_agree.mk` | the same bench measures the datasheets' own figures (a flip-flop's energy per cycle, setup, hold; the kit cell's "our bench" column) at the page's point; the judge holds every figure of each page and every measured value of the cell's `unmet.tsv` rows to it, to the built Liberty or to the kit's Liberty (`<cell>.datasheet_agree`, see "What judges the figures") |
 | `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
 | `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `unmet.tsv` | figures not yet met (a header only when all are) |
