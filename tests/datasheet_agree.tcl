@@ -351,18 +351,18 @@ proc ulp {s} {
     return 0.0
 }
 
-# --- the figure a label names: {key source-kind unit-kind}, or ""
+# --- the figure a label names, a list: area, leakage, {cap PIN},
+# {arc FROM TO rise|fall} (the output's edge), setup, hold, window,
+# energy, energy_idle; "" for a label that names none
 proc figure_of {label} {
     global ins outs isff clk q datap
     if {$label eq "area"} { return area }
     if {$label eq "leakage"} { return leakage }
-    if {[regexp {^(\S+) input capacitance$} $label -> p] && $p in $ins} { return cap_$p }
+    if {[regexp {^(\S+) input capacitance$} $label -> p] && $p in $ins} { return [list cap $p] }
     if {[regexp {^(\S+)->(\S+), (\S+) (rising|falling)$} $label -> a b c e] && $b eq $c && $b in $outs && $a in $ins} {
-        if {$isff && $a eq $clk} {
-            if {$b ne $q} { return "" }
-            return clk_q_[expr {$e eq "rising" ? "rise" : "fall"}]
-        }
-        return ${a}_${b}_[expr {$e eq "rising" ? "rise" : "fall"}]
+        # a flip-flop's clock arc: of the output of its state
+        if {$isff && $a eq $clk && $b ne $q} { return "" }
+        return [list arc $a $b [expr {$e eq "rising" ? "rise" : "fall"}]]
     }
     if {!$isff} { return "" }
     foreach kind {setup hold} {
@@ -394,52 +394,49 @@ proc expected {key source c pt} {
     if {$source eq "kitbench" || ($source eq "ours" && $key in {setup hold window energy energy_idle})} {
         if {![dict exists $c $bench]} { return "!no $bench= table for corner $name" }
         set t [dict get $c ${bench}_figs]
-        set k $key
-        if {$source eq "kitbench"} {
-            if {[regexp {^cap_(\S+)$} $key -> p]} { set k cap_[pin $p] }
-            if {[regexp {^(\S+)_(\S+)_(rise|fall)$} $key -> a b e] && ![string match cap_* $key]} { set k [pin $a]_[pin $b]_$e }
+        # the bench's figure names: the page's; the kit bench's in the
+        # kit's pins, an arc FROM_TO_EDGE
+        switch [lindex $key 0] {
+            cap { set k cap_[pin [lindex $key 1]] }
+            arc { set k [pin [lindex $key 1]]_[pin [lindex $key 2]]_[lindex $key 3] }
+            default { set k $key }
         }
         if {![dict exists $t $k]} { return "![dict get $c $bench]: no figure $k" }
         lassign [dict get $t $k] v u
         set kind [expr {$source eq "ours" ? ($u eq "ns" ? "time" : "energy") : ($u eq "ns" ? "time" : ($u eq "pF" ? "cap" : "leakage"))}]
         return [list $v $u $kind]
     }
-    switch -regexp -matchvar mv -- $key {
-        {^leakage$} {
+    switch -- [lindex $key 0] {
+        leakage {
             set v [lib_attr $lib $lname cell_leakage_power pW]
             if {$v eq ""} { return "!$lib: $lname has no cell_leakage_power" }
             return [list $v pW lib]
         }
-        {^cap_(\S+)$} {
-            set p [pin [lindex $mv 1]]
+        cap {
+            set p [pin [lindex $key 1]]
             set v [lib_cap $lib $lname $p]
             if {$v eq ""} { return "!$lib: $lname has no capacitance of pin '$p'" }
             return [list $v pF lib]
         }
-        {^clk_q_(rise|fall)$} {
-            set v [lib_delay $lib $lname [pin $clk] [pin $q] [lindex $mv 1] $slew $load]
-            if {$v eq ""} { return "!$lib: $lname has no arc [pin $clk]->[pin $q] readable at $slew ns, $load pF" }
-            return [list $v ns lib]
-        }
-        {^(setup|hold)$} {
+        setup - hold {
             set v [lib_cons $lib $lname [pin $dpin] [pin $clk] $key $slew]
             if {$v eq ""} { return "!$lib: $lname has no ${key}_rising of [pin $dpin] readable at $slew ns" }
             return [list $v ns lib]
         }
-        {^window$} {
+        window {
             set s [lib_cons $lib $lname [pin $dpin] [pin $clk] setup $slew]
             set h [lib_cons $lib $lname [pin $dpin] [pin $clk] hold $slew]
             if {$s eq "" || $h eq ""} { return "!$lib: $lname has no setup and hold of [pin $dpin] readable at $slew ns" }
             return [list [expr {$s + $h}] ns lib]
         }
-        {^energy(_idle)?$} {
+        energy - energy_idle {
             set vdd [dict get $ck $name vdd]
             set v [lib_energy $lib $lname [pin $clk] [pin $dpin] [pin $q] $slew [dict get $pt energy_load] $vdd [expr {$key eq "energy"}]]
             if {$v eq ""} { return "!$lib: $lname: no energy per cycle from its internal power" }
             return [list $v pJ lib]
         }
-        {^(\S+)_(\S+)_(rise|fall)$} {
-            lassign $mv - a b e
+        arc {
+            lassign $key - a b e
             set v [lib_delay $lib $lname [pin $a] [pin $b] $e $slew $load]
             if {$v eq ""} { return "!$lib: $lname has no arc [pin $a]->[pin $b] readable at $slew ns, $load pF" }
             return [list $v ns lib]
@@ -646,7 +643,7 @@ if {$unmet ne ""} {
             {^setup$} { set key setup }
             {^hold$} { set key hold }
             {^setup \+ hold window$} { set key window }
-            {^(\S+) (?:pin|input) capacitance$} { if {[lindex $mv 1] in $ins} { set key cap_[lindex $mv 1] } }
+            {^(\S+) (?:pin|input) capacitance$} { if {[lindex $mv 1] in $ins} { set key [list cap [lindex $mv 1]] } }
         }
         if {$key eq "" || ($key in {setup hold window energy energy_idle} && !$isff)} {
             puts "not judged here: $unmet:$n: $figure: $measured"
