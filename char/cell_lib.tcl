@@ -35,14 +35,8 @@ set maxslew [lindex $S end]
 
 proc f4 {x} { format %.4f $x }
 proc f6 {x} { format %.6f $x }
-# leakage (pW): 6 significant digits, at most 3 decimals; the digits past
-# them are the operating point's numerical noise, which differs by host
-proc leak {x} {
-    if {$x == 0} { return 0.000 }
-    set e [expr {int(floor(log10(abs($x))))}]
-    set q [expr {pow(10, $e - 5)}]
-    format %.[expr {max(0, min(3, 5 - $e))}]f [expr {round($x / $q) * $q}]
-}
+# leakage (pW): char::leak (6 significant digits, at most 3 decimals)
+proc leak {x} { char::leak $x }
 
 # values ("a, b", "c, d") of a nested dict d1 -> d2 -> value
 proc table2 {d idx1 idx2 fmt} {
@@ -76,24 +70,18 @@ proc pg {pin} {
       related_ground_pin : \"$gnd\";"
 }
 
-# max_capacitance of output OUT (see the header)
+# max_capacitance of output OUT (see the header): char::max_cap over the
+# transition rows of every arc to OUT, at the largest input slew
 proc max_cap {out} {
-    global m L S maxslew
-    set cap [lindex $L end]
+    global m L maxslew
+    set rows {}
     foreach a [dict get $m arcs] {
         if {[dict get $a to] ne $out} continue
         foreach t {rise_transition fall_transition} {
-            set row [lmap c $L { dict get $a $t $maxslew $c }]
-            if {[lindex $row end] <= $maxslew} continue
-            for {set i 1} {$i < [llength $L]} {incr i} {
-                if {[lindex $row $i] > $maxslew} break
-            }
-            if {$i == 0 || [lindex $row 0] > $maxslew} { bench::fail "$out: transition over $maxslew ns at the smallest load" }
-            set c0 [lindex $L [expr {$i - 1}]]; set c1 [lindex $L $i]
-            set t0 [lindex $row [expr {$i - 1}]]; set t1 [lindex $row $i]
-            set cap [expr {min($cap, $c0 + ($maxslew - $t0) * ($c1 - $c0) / ($t1 - $t0))}]
+            lappend rows [lmap c $L { dict get $a $t $maxslew $c }]
         }
     }
+    if {[catch {char::max_cap $L $maxslew $rows} cap]} { bench::fail "$out: $cap" }
     return [format %.4f $cap]
 }
 

@@ -209,3 +209,58 @@ proc char::bracket {idx x} {
     set a [lindex $idx $i]; set b [lindex $idx [expr {$i + 1}]]
     list $i [expr {($x - $a) / double($b - $a)}]
 }
+
+# --- extrema: each takes its candidates as arguments (tests/extrema.tcl
+# runs it on unequal candidates, in both orders)
+
+# max_capacitance of an output (char/cell_lib.tcl): the last load of LOADS
+# unless a transition row (one per arc and output edge, at the largest
+# input slew, along LOADS) passes LIMIT within the table: then the least,
+# over the rows, of the load (interpolated) where the row reaches LIMIT.
+# An error when a row passes LIMIT at the smallest load.
+proc char::max_cap {loads limit rows} {
+    set cap [lindex $loads end]
+    foreach row $rows {
+        if {[lindex $row end] <= $limit} continue
+        for {set i 1} {$i < [llength $loads]} {incr i} {
+            if {[lindex $row $i] > $limit} break
+        }
+        if {$i == 0 || [lindex $row 0] > $limit} { error "transition over $limit ns at the smallest load" }
+        set c0 [lindex $loads [expr {$i - 1}]]; set c1 [lindex $loads $i]
+        set t0 [lindex $row [expr {$i - 1}]]; set t1 [lindex $row $i]
+        set cap [expr {min($cap, $c0 + ($limit - $t0) * ($c1 - $c0) / ($t1 - $t0))}]
+    }
+    return $cap
+}
+
+# A datasheet's setup or hold figure from its candidates (ns): the
+# largest, the one a design must meet. Ours over both data edges and
+# every data pin (char/ff.tcl), the kit cell's over its rise and fall
+# constraints (char/kitref.tcl).
+proc char::constraint_figure {values} {
+    if {![llength $values]} { error "no setup or hold value" }
+    tcl::mathfunc::max {*}$values
+}
+
+# The largest value of each key: PAIRS a list of {KEY VALUE}, KEY a list
+# of dict keys; returns the nested dict, keys in the order first seen. A
+# flip-flop's pin capacitance over the clock's states (ff_static.tcl), its
+# minimum pulse width over both captured values (ff_cons.tcl).
+proc char::largest_by {pairs} {
+    set out {}
+    foreach kv $pairs {
+        lassign $kv k v
+        if {![dict exists $out {*}$k] || $v > [dict get $out {*}$k]} { dict set out {*}$k $v }
+    }
+    return $out
+}
+
+# leakage (pW) as the Liberty writes it (char/cell_lib.tcl): 6 significant
+# digits, at most 3 decimals and at least none; the digits past them are
+# the operating point's numerical noise, which differs by host
+proc char::leak {x} {
+    if {$x == 0} { return 0.000 }
+    set e [expr {int(floor(log10(abs($x))))}]
+    set q [expr {pow(10, $e - 5)}]
+    format %.[expr {max(0, min(3, 5 - $e))}]f [expr {round($x / $q) * $q}]
+}

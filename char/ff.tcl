@@ -67,27 +67,49 @@ proc char::ff_guard_band {dir corner netlist sh} {
     foreach kind {setup hold} {
         foreach e {rise fall} {
             foreach p $pins {
-                foreach sd $cons_slews { foreach sc $cons_slews { dict set pad [list $kind $e $p $sd $sc] 0.0 } }
-                for {set i 0} {$i < [llength $mids]} {incr i} {
-                    for {set j 0} {$j < [llength $mids]} {incr j} {
-                        set sd [lindex $mids $i]; set sc [lindex $mids $j]
+                # each cell's excess, rows along the data slew
+                set ex {}
+                foreach sd $mids {
+                    set row {}
+                    foreach sc $mids {
                         set r [dict get $mres [list $kind $e $sd $sc]]
                         if {[dict get $r status] ne "ok"} {
                             bench::fail "$dir: $kind $e at the cell centre ($sd, $sc) ns: [dict get $r status] the bracket"
                         }
-                        set ex [expr {[dict get $r value $p] - [ff_gb_interp $kind $e $p $sd $sc] - $gb_allow}]
-                        foreach di {0 1} {
-                            foreach dj {0 1} {
-                                set k [list $kind $e $p [lindex $cons_slews [expr {$i + $di}]] [lindex $cons_slews [expr {$j + $dj}]]]
-                                dict set pad $k [expr {max([dict get $pad $k], $ex)}]
-                            }
-                        }
+                        lappend row [expr {[dict get $r value $p] - [ff_gb_interp $kind $e $p $sd $sc] - $gb_allow}]
                     }
+                    lappend ex $row
+                }
+                foreach sd $cons_slews raise [ff_gb_raise $ex] {
+                    foreach sc $cons_slews v $raise { dict set pad [list $kind $e $p $sd $sc] $v }
                 }
             }
         }
     }
     return $pad
+}
+# The raise of every index point from EX, the excess of each cell of the
+# table (n-1 rows of n-1, rows along the data slew, for n x n points):
+# the largest excess of the cells the point bounds (up to four), and 0
+# when none is positive. Returns n rows of n.
+proc char::ff_gb_raise {ex} {
+    set n [expr {[llength $ex] + 1}]
+    set out {}
+    for {set a 0} {$a < $n} {incr a} {
+        set row {}
+        for {set b 0} {$b < $n} {incr b} {
+            set r 0.0
+            foreach i [list [expr {$a - 1}] $a] {
+                foreach j [list [expr {$b - 1}] $b] {
+                    if {$i < 0 || $j < 0 || $i > $n - 2 || $j > $n - 2} continue
+                    set r [expr {max($r, [lindex $ex $i $j])}]
+                }
+            }
+            lappend row $r
+        }
+        lappend out $row
+    }
+    return $out
 }
 # the bilinear interpolation (s) of the measured points of the guard band's answers
 proc char::ff_gb_interp {kind e p sd sc} {
@@ -166,11 +188,11 @@ proc char::characterise {dir corner netlist} {
     foreach e {rise fall} { dict set fig clk_q_$e [list [dict get $qarc cell_$e $ps $pl] ns] }
     # setup and hold as measured at the point (the tables add the guard band)
     foreach kind {setup hold} {
-        set m -Inf
+        set vs {}
         foreach e {rise fall} {
-            dict for {p v} [dict get $sh [list $kind $e $ps $ps] value] { set m [expr {max($m, $v * 1e9)}] }
+            dict for {p v} [dict get $sh [list $kind $e $ps $ps] value] { lappend vs [expr {$v * 1e9}] }
         }
-        dict set fig $kind [list [format %.5f $m] ns]
+        dict set fig $kind [list [format %.5f [constraint_figure $vs]] ns]
     }
     dict set fig energy_load [list [lindex $loads 0] pF]
     foreach k {energy energy_idle} e {toggle idle} {

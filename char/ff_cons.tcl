@@ -353,7 +353,8 @@ proc char::ff_mpw {dir corner netlist scs expand} {
             lappend cases [dict create kind $kind v 1 sc $sc lo 0 hi $top expand $expand]
         }
     }
-    set out {}
+    # candidates {{kind sc} width}: the larger of each kind and slew is kept
+    set cands {}
     set first [ff_mpw_bisect $dir mpw $corner $netlist $cases]
     set checks [lmap c $first { dict merge $c {v 0} }]
     set items [lmap c $checks { ff_mpw_item [dict get $c hi] $c }]
@@ -362,7 +363,7 @@ proc char::ff_mpw {dir corner netlist scs expand} {
         lassign $r w i where
         set j [ff_mpw_judge $corner $w $i $where $it $c]
         if {[dict get $j pass]} {
-            dict set out [dict get $c kind] [dict get $c sc] [dict get $j value]
+            lappend cands [list [list [dict get $c kind] [dict get $c sc]] [dict get $j value]]
         } else {
             set x [dict get $c hi]
             lappend again [dict merge $c [dict create lo $x hi [expr {$x + $near}] expand [ff_near_expand $expand]]]
@@ -370,10 +371,9 @@ proc char::ff_mpw {dir corner netlist scs expand} {
     }
     foreach c [concat $first [ff_mpw_bisect $dir mpwv_ $corner $netlist $again]] {
         dict with c {}
-        set m [dict get $result value]
-        if {[dict exists $out $kind $sc]} { set m [expr {max($m, [dict get $out $kind $sc])}] }
-        dict set out $kind $sc $m
+        lappend cands [list [list $kind $sc] [dict get $result value]]
     }
+    set out [largest_by $cands]
     set r {}
     foreach kind {high low} { foreach sc $scs { dict set r $kind $sc [dict get $out $kind $sc] } }
     return $r

@@ -91,7 +91,8 @@ proc char::ff_static {dir corner netlist} {
     }
     bench::deck $dir pincap $corner $netlist [join $body \n] 4e-9 $probes
     set w [dict get [bench::run $dir pincap] pincap]
-    set cap {}
+    # candidates {{pin edge} pF}: the larger of a pin's states is kept
+    set cands {}
     set i 0
     foreach cp $copies {
         lassign $cp pin state lv
@@ -99,10 +100,11 @@ proc char::ff_static {dir corner netlist} {
         set edges [expr {[dict get $lv $pin] ? {fall rise} : {rise fall}}]
         foreach e $edges t0 {0.95e-9 2.95e-9} {
             set c [expr {abs([bench::integ $w i(v[node $pin $i]) $t0 [expr {$t0 + 1e-9}]]) / [ff_v $corner $pin] * 1e12}]
-            if {![dict exists $cap $pin $e] || $c > [dict get $cap $pin $e]} { dict set cap $pin $e $c }
+            lappend cands [list [list $pin $e] $c]
         }
         incr i
     }
+    set cap [largest_by $cands]
     dict create leakage $leakage cap [dict map {p rf} $cap {
         dict create rise [format %.6f [dict get $rf rise]] fall [format %.6f [dict get $rf fall]]
     }]

@@ -115,7 +115,7 @@ if {[dict get $d kind] eq "flipflop"} {
     put clk_q_fall [format %.4f [at [sub $arc cell_fall] $ps $pl]] ns
     foreach kind {setup hold} {
         set t [timing $dpin $clk ${kind}_rising]
-        put $kind [format %.4f [expr {max([at [sub $t rise_constraint] $ps $ps], [at [sub $t fall_constraint] $ps $ps])}]] ns
+        put $kind [format %.4f [char::constraint_figure [list [at [sub $t rise_constraint] $ps $ps] [at [sub $t fall_constraint] $ps $ps]]]] ns
     }
 
     # clear and preset held inactive: the first assignment of their pins

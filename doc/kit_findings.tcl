@@ -80,22 +80,32 @@ proc sig {x} {
     format [expr {abs($x) >= 1000 ? "%.0f" : "%.3g"}] $x
 }
 
+# the row of ROWS whose KEY is largest in magnitude, the first on a tie;
+# rows whose KEY is "-" do not count ("" when none does)
+proc largest_abs {rows key} {
+    set worst ""
+    foreach r $rows {
+        set v [dict get $r $key]
+        if {$v eq "-"} continue
+        if {$worst eq "" || abs($v) > abs([dict get $worst $key])} { set worst $r }
+    }
+    return $worst
+}
 # summary line of ROWS (one type): points, mean %, mean |%|, worst % and
 # where, worst difference in the type's unit
 proc summary {type rows} {
     global units
     lassign [dict get $units $type] unit f
-    set n 0; set sum 0.0; set asum 0.0; set worst ""; set wabs ""
+    set n 0; set sum 0.0; set asum 0.0
     foreach r $rows {
-        set d [expr {[dict get $r diff] * $f}]
-        if {$wabs eq "" || abs($d) > abs($wabs)} { set wabs $d }
         set p [dict get $r pct]
         if {$p eq "-"} continue
         incr n
         set sum [expr {$sum + $p}]; set asum [expr {$asum + abs($p)}]
-        if {$worst eq "" || abs($p) > abs([dict get $worst pct])} { set worst $r }
     }
+    set wabs [expr {[dict get [largest_abs $rows diff] diff] * $f}]
     if {!$n} { return [list $type [llength $rows] - - - - "[sig $wabs] $unit"] }
+    set worst [largest_abs $rows pct]
     set at [dict get $worst entry]
     set idx [lmap i {index_1 index_2} { expr {[dict get $worst $i] eq "-" ? [continue] : [dict get $worst $i]} }]
     if {[llength $idx]} { append at " at ([join $idx {, }])" }

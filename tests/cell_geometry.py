@@ -18,13 +18,19 @@ def rail(m1, left, right, y, reach):
     """How far Metal1 covers [left, right] below and above y (dbu, to
     the database unit), looked at up to reach either side."""
     holes = (db.Region(db.Box(left, y - reach, right, y + reach)) - m1).merged()
+    return cover([(p.bbox().bottom, p.bbox().top) for p in holes.each()], y, reach)
+
+
+def cover(holes, y, reach):
+    """How far from y a band is covered below and above, up to reach,
+    given the (bottom, top) of each hole in it: the nearest hole on each
+    side; (0, 0) when a hole spans y."""
     below, above = reach, reach
-    for p in holes.each():
-        b = p.bbox()
-        if b.bottom >= y:
-            above = min(above, b.bottom - y)
-        elif b.top <= y:
-            below = min(below, y - b.top)
+    for bottom, top in holes:
+        if bottom >= y:
+            above = min(above, bottom - y)
+        elif top <= y:
+            below = min(below, y - top)
         else:
             return 0, 0
     return below, above

@@ -52,6 +52,13 @@ proc read_tables {lib name pins clk} {
     return $tables
 }
 
+# the bisection's bracket {lo hi} about XS (every data pin's
+# interpolation, as the next_state pin's x): from SPAN below the least to
+# SPAN above the largest
+proc span_bracket {xs span} {
+    list [expr {[tcl::mathfunc::min {*}$xs] - $span}] [expr {[tcl::mathfunc::max {*}$xs] + $span}]
+}
+
 # the value of table {kind pin e} at (sd, sc), s
 proc table_at {kind p e sd sc} {
     global tables
@@ -154,8 +161,7 @@ if {[catch {
     }
     proc ::point_bracket {kind e sd sc} {
         global datapins span
-        set xs [lmap p $datapins { x_of $kind $p $e $sd [table_at $kind $p [pin_edge $p $e] $sd $sc] }]
-        list [expr {[tcl::mathfunc::min {*}$xs] - $span}] [expr {[tcl::mathfunc::max {*}$xs] + $span}]
+        span_bracket [lmap p $datapins { x_of $kind $p $e $sd [table_at $kind $p [pin_edge $p $e] $sd $sc] }] $span
     }
 
     # the runs: states, driving cells, references (long enough for the

@@ -181,6 +181,15 @@ foreach l $leaks {
 
 # --- compare
 set limits {ns {0.05 0.002} pF {0.05 0} pJ {0.10 0} pW {0.10 0}}
+# the limit of a measured value M: REL of |M| or FLOOR, whichever is larger
+proc limit {rel floor m} { expr {max($rel * abs($m), $floor)} }
+# WORST (dict kind -> {share pct what}) with an entry of KIND whose
+# difference is the share R of its limit: kept when it is the largest
+# share of its kind so far (the first on a tie)
+proc worse {worst kind r pct what} {
+    if {![dict exists $worst $kind] || $r > [lindex [dict get $worst $kind] 0]} { dict set worst $kind [list $r $pct $what] }
+    return $worst
+}
 set bad 0; set worst {}
 proc disagree {msg} { global bad; incr bad; puts "DISAGREE $msg" }
 dict for {key e} $entries {
@@ -190,12 +199,12 @@ dict for {key e} $entries {
     if {$munit ne $unit} { stop "$mfile:$n: unit $munit, the Liberty's $what is in $unit" }
     set x [expr {[llength $val] == 1 ? $val : [table_at $val $pt "$lib: $cell $what"]} * $to($unit)]
     lassign [dict get $limits $unit] rel floor
-    set lim [expr {max($rel * abs($m), $floor)}]
+    set lim [limit $rel $floor $m]
     set d [expr {$x - $m}]
     set pct [expr {$m == 0 ? 0 : 100.0 * $d / abs($m)}]
     set kind [lindex $key 0]
     set r [expr {abs($d) / $lim}]
-    if {![dict exists $worst $kind] || $r > [lindex [dict get $worst $kind] 0]} { dict set worst $kind [list $r $pct $what] }
+    set worst [worse $worst $kind $r $pct $what]
     set line [format "%s at %s: Liberty %.6g %s, measured %.6g %s, %+.2f %%%s (limit %s)" $what \
         [expr {[dict size $pt] ? [join [lmap {k v} $pt { string cat $k = $v }] " "] : "-"}] $x $unit $m $unit $pct \
         [expr {$unit eq "ns" ? [format " %+.2f ps" [expr {$d * 1000}]] : ""}] \

@@ -15,12 +15,16 @@ set time_groups {cell_rise cell_fall rise_transition fall_transition rise_constr
 set fails 0
 proc bad {msg} { global fails; if {[incr fails] <= 20} { puts "FAIL: $msg" } }
 
+# the tolerance of a committed number B (its text): 1 % of |B| or, when
+# larger, 0.5 ps for a time, else one unit of B's last printed digit
+proc tolerance {b is_time} {
+    set digits [expr {[regexp {\.(\d+)$} $b -> d] ? [string length $d] : 0}]
+    expr {max(0.01 * abs($b), $is_time ? 0.0005 : pow(10, -$digits))}
+}
 proc number_close {where a b is_time} {
     if {$a eq $b} return
     if {![string is double -strict $a] || ![string is double -strict $b]} { bad "$where: '$a' against committed '$b'"; return }
-    set digits [expr {[regexp {\.(\d+)$} $b -> d] ? [string length $d] : 0}]
-    set tol [expr {max(0.01 * abs($b), $is_time ? 0.0005 : pow(10, -$digits))}]
-    if {abs($a - $b) > $tol + 1e-12} { bad "$where: $a against committed $b" }
+    if {abs($a - $b) > [tolerance $b $is_time] + 1e-12} { bad "$where: $a against committed $b" }
 }
 # values: "a, b", ... strings of numbers (a Tcl list of them when the
 # attribute is complex), or one value

@@ -42,11 +42,14 @@ proc judge {lib} {
 }
 lassign [judge $lib] rc out
 if {$rc != 0} { stop "the undamaged $lib does not agree with $mfile (judge exit $rc): no damage can be told apart\n$out" }
+# the judge's limit of measured value M as its line states it: REL % of
+# |M| or PS ps ("" for none), whichever is larger
+proc limit_of {rel ps m} { expr {max($rel / 100.0 * abs($m), $ps eq "" ? 0 : $ps / 1000.0)} }
 # what -> {Liberty value at the point, limit}
 set at_point {}
 foreach l [split $out \n] {
     if {[regexp {^agree +(.*) at .*: Liberty (\S+) \S+, measured (\S+) \S+, .*\(limit (\d+) %(?: or ([0-9.]+) ps)?\)$} $l -> what x m rel ps]} {
-        dict set at_point $what [list $x [expr {max($rel / 100.0 * abs($m), $ps eq "" ? 0 : $ps / 1000.0)}]]
+        dict set at_point $what [list $x [limit_of $rel $ps $m]]
     }
 }
 

@@ -47,6 +47,26 @@ proc arc_table {cell to from tab} {
     }
     return ""
 }
+# The worst table point of an arc against the kit's: TABS a list of
+# {TAB OURS KITS}, each table {index_1 index_2 rows} (liberty::table),
+# the kit's read at our points by bilinear interpolation. Returns
+# {worst at}: the largest of ours - kit's (ns; -Inf for no point) and
+# where, the first such point on a tie.
+proc worst_point {tabs} {
+    set worst -Inf; set at ""
+    foreach tt $tabs {
+        lassign $tt tab ours kits
+        lassign $ours i1 i2 rows_o
+        lassign $kits k1 k2 rows_k
+        foreach x $i1 ro $rows_o {
+            foreach y $i2 v $ro {
+                set kv [char::interp2 $k1 $k2 $rows_k $x $y]
+                if {$v - $kv > $worst} { set worst [expr {$v - $kv}]; set at "$tab ($x ns, $y pF): $v against $kv ns" }
+            }
+        }
+    }
+    list $worst $at
+}
 # target NAME: met or not, with the words for the report
 set targets {}
 proc target {name met target measured} {
@@ -74,19 +94,13 @@ if {[catch {
                 foreach t [liberty::groups [liberty::group $ours pin $to] timing] {
                     set from [liberty::attr $t related_pin]
                     if {[liberty::attr $t timing_type] ni {combinational rising_edge} || ![dict exists $map $from]} continue
-                    set worst -Inf; set at ""
+                    set tabs {}
                     foreach tab {cell_rise cell_fall} {
-                        lassign [liberty::table [lindex [liberty::groups $t $tab] 0]] i1 i2 rows_o
                         set kt [arc_table $theirs [dict get $map $to] [dict get $map $from] $tab]
                         if {$kt eq ""} { bad "$kit has no arc [dict get $map $from]->[dict get $map $to]"; continue }
-                        lassign $kt k1 k2 rows_k
-                        foreach x $i1 ro $rows_o {
-                            foreach y $i2 v $ro {
-                                set kv [char::interp2 $k1 $k2 $rows_k $x $y]
-                                if {$v - $kv > $worst} { set worst [expr {$v - $kv}]; set at "$tab ($x ns, $y pF): $v against $kv ns" }
-                            }
-                        }
+                        lappend tabs [list $tab [liberty::table [lindex [liberty::groups $t $tab] 0]] $kt]
                     }
+                    lassign [worst_point $tabs] worst at
                     target "$cell $from->$to delay $corner" [expr {$worst <= 0}] \
                         "<= $kit's [dict get $map $from]->[dict get $map $to] at every table point" "worst $at"
                 }

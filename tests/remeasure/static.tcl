@@ -43,6 +43,18 @@ proc rm::inner_nodes {netlist} {
     lmap n [lsort -unique $nodes] { expr {$n in $ports || $n eq "0" ? [continue] : $n} }
 }
 
+# The largest capacitance of each pin and edge over its states: CANDS a
+# list of {PIN EDGE VALUE}; returns dict pin -> edge -> value, pins and
+# edges in the order first seen
+proc rm::largest_per_edge {cands} {
+    set got {}
+    foreach c $cands {
+        lassign $c pin e q
+        if {![dict exists $got $pin $e] || $q > [dict get $got $pin $e]} { dict set got $pin $e $q }
+    }
+    return $got
+}
+
 # the level a source ends at
 proc rm::last {src} {
     lassign $src kind v0 events
@@ -92,15 +104,16 @@ proc rm::static {dir corner netlist leaks caps} {
         dict set in $pin [list wave 0 [list 0.5e-9 [pinv $corner $pin] 2.5e-9 0]]
         lappend copies [dict create inputs $in load 1e-15 tend 4e-9 ic $end]
     }
-    set got {}
+    set cands {}
     foreach c $caps r [simulate $dir cap $corner $netlist $copies 20e-12] {
         lassign $r w k where
         set pin [lindex $c 0]
         foreach e {rise fall} t {0.5e-9 2.5e-9} {
             set q [expr {abs([integ $w i(v[node $pin $k]) [expr {$t - 0.05e-9}] [expr {$t + 1.5e-9}]]) / [pinv $corner $pin]}]
-            if {![dict exists $got $pin $e] || $q > [dict get $got $pin $e]} { dict set got $pin $e $q }
+            lappend cands [list $pin $e $q]
         }
     }
+    set got [largest_per_edge $cands]
     dict for {pin rf} $got {
         set r [dict get $rf rise]; set f [dict get $rf fall]
         row capacitance $pin - rise - [expr {$r * 1e12}] pF
