@@ -155,6 +155,7 @@ then fail.
 | `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
 | `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes; `tests/liberty_agree.tcl` judges the Liberty against it, and damaged copies of the Liberty against it |
 | `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
+| `tests/extrema.tcl`, `tests/extrema.py`, `tests/cases/extrema/` | every least, largest or worst value that is judged, reported or written (max_capacitance, the setup and hold figures, the guard band, the worst points, the limits, the block's worst slacks) run on unequal candidates given in both orders, against the answer each case states |
 | `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `unmet.tsv` | figures not yet met (a header only when all are) |
 
