@@ -9,14 +9,18 @@
 # NAME and its ARGs (the procedure, where it is used):
 #   max_cap LOADS LIMIT ROWS   char::max_cap, as char/cell_lib.tcl writes
 #                              it (%.4f): an output's max_capacitance
-#   cell_lib CELLDIR CELL RUNDIR OUT ROWS
+#   cell_lib CELLDIR CELL RUNDIR PIN ATTR ROWS
 #                              char/cell_lib.tcl itself, on measurements
 #                              made up in RUNDIR for CELL's declaration: an
 #                              arc from every input a function reads to its
 #                              output, every table 0.1 ns but the
 #                              transition rows ROWS ({FROM TO TABLE ROW}, at
 #                              the largest input slew); the answer is the
-#                              max_capacitance it writes for OUT
+#                              attribute ATTR it writes for PIN
+#                              (max_capacitance, min_capacitance,
+#                              max_transition), or with PIN "-" the one
+#                              char/library.tcl writes (typ) in the
+#                              library's header (default_max_transition)
 #   constraint_figure VALUES   char::constraint_figure: setup and hold of
 #                              the datasheets (char/ff.tcl, char/kitref.tcl)
 #   ff_gb_raise EX             char::ff_gb_raise: the guard band of the
@@ -81,7 +85,7 @@ proc same {a b} {
 }
 
 # char/cell_lib.tcl on made-up measurements (see cell_lib above)
-proc cell_lib {celldir cell dir out rows} {
+proc cell_lib {celldir cell dir pin attr rows} {
     global root
     if {[catch {decl::load $celldir $cell} d]} { cannot $d }
     set S $char::slews; set L $char::loads
@@ -113,8 +117,16 @@ proc cell_lib {celldir cell dir out rows} {
     set lef [file join $dir cell.lef]
     set fh [open $lef w]; puts $fh "MACRO $cell\n  SIZE 1.0 BY 3.78 ;\nEND $cell"; close $fh
     if {[catch {exec tclsh [file join $root char cell_lib.tcl] $dir $lef 2>@1} msg]} { error $msg }
-    set fh [open [file join $dir $cell.libcell]]; set lib [read $fh]; close $fh
-    if {![regexp [format {pin \(%s\) \{[^\}]*?max_capacitance : (\S+);} $out] $lib -> v]} { cannot "$dir/$cell.libcell: no max_capacitance of $out" }
+    set libcell [file join $dir $cell.libcell]
+    if {$pin eq "-"} {
+        set out [file join $dir typ.lib]
+        if {[catch {exec tclsh [file join $root char library.tcl] typ $out $libcell 2>@1} msg]} { error $msg }
+        set fh [open $out]; set lib [read $fh]; close $fh
+        if {![regexp "\n  $attr : (\[^;\]+);" $lib -> v]} { cannot "$out: no $attr" }
+        return $v
+    }
+    set fh [open $libcell]; set lib [read $fh]; close $fh
+    if {![regexp [format {pin \(%s\) \{[^\}]*?\s%s : ([^;]+);} $pin $attr] $lib -> v]} { cannot "$libcell: no $attr of pin $pin" }
     return $v
 }
 
@@ -198,7 +210,7 @@ switch -- $name {
         set run { span_bracket {*}$args }
     }
     cell_lib {
-        nargs 5
+        nargs 6
         source [file join $root char common.tcl]
         set run { cell_lib {*}$args }
     }
