@@ -217,6 +217,7 @@ then fail.
 | `tests/liberty_reject.tcl`, `mk/shared_cases.mk` | a changed Liberty file or cell source (the inputs of `../shared/cases/c-2/`, run by `make test` from there) must make the Liberty disagree with the re-measurement; the Liberty written from each cell's own source must not |
 | `tests/remeasure_figures.tcl`, `tests/datasheet_agree.tcl`, `mk/views_agree.mk` | the same bench measures the datasheets' own figures (a flip-flop's energy per cycle, setup, hold; the kit cell's "our bench" column) at the page's point; the judge holds every figure of each page and every measured value of the cell's `unmet.tsv` rows to it, to the built Liberty or to the kit's Liberty (`<cell>.datasheet_agree`, see "What judges the figures") |
 | `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
+| `tests/extrema.tcl`, `tests/extrema.py`, `tests/cases/extrema/` | every least, largest or worst value that is judged, reported or written (max_capacitance, the setup and hold figures, the guard band, the worst points, the limits, the block's worst slacks) run on unequal candidates given in both orders, against the answer each case states |
 | `tests/cases/faults/planted.tcl` | planted faults, one a line, applied to copies of cell sources; the checks must reject each |
 | `unmet.tsv` | figures not yet met (a header only when all are) |
 
