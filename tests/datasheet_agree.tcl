@@ -64,6 +64,9 @@ proc slurp {f} {
     fconfigure $fh -encoding utf-8
     set t [read $fh]; close $fh; return $t
 }
+# the larger of a constraint's RISE and FALL values (the kit Liberty's
+# setup or hold of a page)
+proc larger_edge {rise fall} { expr {max($rise, $fall)} }
 
 # any error of this script: the check could not be made
 if {[catch {
@@ -247,13 +250,13 @@ proc lib_delay {f name from to e slew load} {
 proc lib_cons {f name pin clock kind slew} {
     set t [lib_timing $f $name $pin $clock ${kind}_rising]
     if {$t eq ""} { return "" }
-    set m -Inf
+    set vs {}
     foreach e {rise fall} {
         set v [lib_table_at $f $name $t ${e}_constraint ns $slew $slew]
         if {$v eq ""} { return "" }
-        set m [expr {max($m, $v)}]
+        lappend vs $v
     }
-    return $m
+    larger_edge {*}$vs
 }
 # a flip-flop's energy per clock cycle from the kit's internal power
 # (header), toggling (MOVE 1) or holding; CLOCK and DATA kit pins, the

@@ -46,6 +46,10 @@
 #   limit_of REL PS M          limit_of (tests/liberty_damage.tcl)
 #   largest_abs ROWS KEY       largest_abs (doc/kit_findings.tcl)
 #   span_bracket XS SPAN       span_bracket (tests/constraint_interp.tcl)
+#   largest VALUES             rm::largest (tests/remeasure/figures.tcl):
+#                              a datasheet's setup or hold re-measured
+#   larger_edge RISE FALL      larger_edge (tests/datasheet_agree.tcl): the
+#                              kit Liberty's setup or hold of a page
 # WANT: the answer, numbers equal within 1e-9 of their size, lists and
 # dicts element by element; or "error" when the procedure must refuse
 # (its message is printed).
@@ -167,6 +171,17 @@ switch -- $name {
         namespace eval rm {}
         source [file join $root tests remeasure ff_cons.tcl]
         set run { rm::larger {*}$args }
+    }
+    largest {
+        nargs 1
+        namespace eval rm {}
+        source [file join $root tests remeasure figures.tcl]
+        set run { rm::largest {*}$args }
+    }
+    larger_edge {
+        nargs 2
+        load_procs [file join $root tests datasheet_agree.tcl] larger_edge
+        set run { larger_edge {*}$args }
     }
     largest_per_edge {
         nargs 1

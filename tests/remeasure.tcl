@@ -10,20 +10,27 @@
 # corner from mk/corners.mk. Decks run in RUNDIR. Writes
 # RUNDIR/measured.tsv, a row per entry (tab separated):
 #   entry    delay transition internal_power setup_rising hold_rising
-#            min_pulse_width capacitance leakage_power cell_leakage_power
+#            min_pulse_width capacitance leakage_power cell_leakage_power;
+#            what the cell does (unit -): level (an output's level in an
+#            input state), captured (a flip-flop output's level after
+#            the capturing edge, for a state of the data pins),
+#            clocked_on (the clock's capturing edge), timing_sense,
+#            timing_type; rail (unit V: an output's high and low level)
 #   pin      the Liberty pin group (- for the cell)
-#   related  related_pin (- where none), for leakage_power the state
+#   related  related_pin (- where none), for leakage_power, level and
+#            captured the state
 #   edge     rise|fall: the table (cell_rise, rise_transition, rise_power,
-#            rise_constraint, rise_capacitance), - for capacitance
+#            rise_constraint, rise_capacitance), - for capacitance; high
+#            or low for rail
 #   point    where it was measured: slew load (an input's 20-80 % slew at
 #            the pin, ns; output load, pF), data clock (the data pin's and
 #            the clock's slews, ns), clock, or -
-#   value unit   ns, pF, pJ (internal energy), pW
+#   value unit   ns, pF, pJ (internal energy), pW, V; a word or 0|1, -
 # Kinds: flip-flops (remeasure/ff.tcl, ff_cons.tcl), every other cell
 # (remeasure/comb.tcl). Exit 0 when measured, 2 when it could not be.
 
 set here [file dirname [info script]]
-foreach f {spice tune static comb ff ff_cons} { source [file join $here remeasure $f.tcl] }
+foreach f {spice cell tune static comb ff ff_cons} { source [file join $here remeasure $f.tcl] }
 lappend auto_path [file join $here .. tcl]
 package require vulpes_decl
 
@@ -35,30 +42,6 @@ namespace eval rm {
     # the outputs' load in constraint and pulse width runs: the
     # characterisation's, as their tables name none
     variable cons_load 0.0234e-12
-    variable rows {}
-}
-
-proc rm::row {entry pin related edge point value unit} {
-    variable rows
-    if {$unit ne "-"} { set value [format %.6g $value] }
-    lappend rows [join [list $entry $pin $related $edge $point $value $unit] \t]
-}
-# "slew=0.2501 load=0.05": slews in ns (from s), loads in pF (from F)
-proc rm::point {args} {
-    join [lmap {k v} $args { format %s=%.5g $k [expr {$v * ($k eq "load" ? 1e12 : 1e9)}] }] " "
-}
-# Liberty boolean of an assignment (pin -> 0|1): A&!ISO&X
-proc rm::when {levels} { join [lmap {p l} $levels { expr {$l ? $p : "!$p"} }] & }
-# run step STEP ARGS..., printing its wall time
-proc rm::timed {step args} {
-    set t0 [clock milliseconds]
-    $step {*}$args
-    puts [format "  %-10s %6.1f s" $step [expr {([clock milliseconds] - $t0) / 1000.0}]]
-}
-# signal pins of direction D (I|O), in port order
-proc rm::pins {d} {
-    variable cell
-    lmap p [dict get $cell ports] { expr {[dict get $cell dir $p] eq $d && [dict exists $cell supply $p] ? $p : [continue]} }
 }
 
 if {[llength $argv] != 5} {
@@ -69,14 +52,7 @@ lassign $argv netlist celldir name cname dir
 rm::kit
 if {[catch {decl::load $celldir $name} d]} { rm::fail $d }
 if {![file readable $netlist]} { rm::fail "$netlist: cannot read the netlist" }
-set gnd ""; set powers {}
-dict for {p t} [dict get $d supplies] {
-    if {$t eq "primary_ground"} { set gnd $p } else { lappend powers $p }
-}
-if {$gnd eq ""} { rm::fail "[dict get $d src]: no primary_ground supply" }
-set rm::cell [dict create name $name ports [dict get $d ports] dir [dict get $d dir] gnd $gnd powers $powers \
-    supply [dict map {p v} [dict get $d pins] { lindex $v 0 }] func [dict get $d function] \
-    ff [expr {[dict exists $d ff] ? [dict get $d ff] : {}}] complement [expr {[dict exists $d complement] ? [dict get $d complement] : {}}]]
+rm::declared $d $name
 set corner [rm::corner $cname]
 
 set out [file join $dir measured.tsv]

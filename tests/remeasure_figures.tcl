@@ -21,32 +21,13 @@
 # measured, 2 when it could not be.
 
 set here [file dirname [info script]]
-foreach f {spice tune static comb ff ff_cons figures} { source [file join $here remeasure $f.tcl] }
+foreach f {spice cell tune static comb ff ff_cons figures} { source [file join $here remeasure $f.tcl] }
 source [file join $here .. char liberty_read.tcl]
 lappend auto_path [file join $here .. tcl]
 package require vulpes_decl
 
 namespace eval rm {
     variable slew 0; variable load 0; variable cons_load 0
-    variable rows {}
-}
-# tests/remeasure.tcl's: a row of a Liberty entry, its point, its step timing
-proc rm::row {entry pin related edge point value unit} {
-    variable rows
-    lappend rows [join [list $entry $pin $related $edge $point [format %.6g $value] $unit] \t]
-}
-proc rm::point {args} {
-    join [lmap {k v} $args { format %s=%.5g $k [expr {$v * ($k eq "load" ? 1e12 : 1e9)}] }] " "
-}
-proc rm::when {levels} { join [lmap {p l} $levels { expr {$l ? $p : "!$p"} }] & }
-proc rm::timed {step args} {
-    set t0 [clock milliseconds]
-    $step {*}$args
-    puts [format "  %-14s %6.1f s" $step [expr {([clock milliseconds] - $t0) / 1000.0}]]
-}
-proc rm::pins {d} {
-    variable cell
-    lmap p [dict get $cell ports] { expr {[dict get $cell dir $p] eq $d && [dict exists $cell supply $p] ? $p : [continue]} }
 }
 proc usage {} {
     puts stderr "usage: tclsh tests/remeasure_figures.tcl \[-energy_load PF\] NETLIST CELLDIR CELL CORNER RUNDIR | -kit KITCELL CORNER RUNDIR"
@@ -84,15 +65,7 @@ rm::rundir $dir
 
 if {$kit eq ""} {
     if {[catch {decl::load $celldir $name} d]} { rm::fail $d }
-    set gnd ""; set powers {}
-    dict for {p t} [dict get $d supplies] {
-        if {$t eq "primary_ground"} { set gnd $p } else { lappend powers $p }
-    }
-    if {$gnd eq ""} { rm::fail "[dict get $d src]: no primary_ground supply" }
-    set rm::cell [dict create name $name ports [dict get $d ports] dir [dict get $d dir] gnd $gnd powers $powers \
-        supply [dict map {p v} [dict get $d pins] { lindex $v 0 }] func [dict get $d function] \
-        ff [expr {[dict exists $d ff] ? [dict get $d ff] : {}}] \
-        complement [expr {[dict exists $d complement] ? [dict get $d complement] : {}}]]
+    rm::declared $d $name
     set kind [dict get $d kind]
 } else {
     # the kit cell: ports and directions from the kit's CDL, functions

@@ -144,7 +144,7 @@ proc rm::fig_ff_cons {dir corner netlist} {
     set clk [role clock]
     set sum 0.0
     foreach kind {setup hold} {
-        set m -Inf
+        set vs {}
         foreach e {rise fall} {
             set j [dict get $res [list $kind $e]]
             dict for {p s} [dict get $j slews] { fig_slew "$dir: $kind, data $e: $p" $s }
@@ -152,13 +152,20 @@ proc rm::fig_ff_cons {dir corner netlist} {
                 set pe [expr {$p eq [role data] ? $e : [other $e]}]
                 set v [expr {[dict get $j value $p] * 1e9}]
                 fig $kind.$p.$pe $v ns
-                set m [expr {max($m, $v)}]
+                lappend vs $v
             }
         }
+        set m [largest $vs]
         fig $kind $m ns
         set sum [expr {$sum + $m}]
     }
     fig window $sum ns
+}
+
+# the largest of VALUES: a datasheet's setup or hold over edges and pins
+proc rm::largest {values} {
+    if {![llength $values]} { fail "no value to take the largest of" }
+    tcl::mathfunc::max {*}$values
 }
 
 # --- a cell without state: comb.tcl's arcs and static.tcl's entries,
