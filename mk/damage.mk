@@ -22,7 +22,7 @@ DAMAGE_SPACE := metal1:M1.b gatpoly:Gat.b activ:Act.b
 space_names := $(foreach s,$(DAMAGE_SPACE),space_$(word 1,$(subst :, ,$(s))))
 space_rules := $(foreach s,$(DAMAGE_SPACE),$(word 2,$(subst :, ,$(s))))
 damage_dir = $(BUILD)/damage/$(1)/$(2)
-DAMAGE_JUDGE := tests/damage_caught.tcl tests/lvs_result.tcl
+DAMAGE_JUDGE := tests/damage_caught.tcl $(LVS_JUDGE)
 MAGIC_GDS := flow/magic_extract_gds.tcl flow/magic_extract_views.tcl tcl/vulpes/decl.tcl
 
 # the inputs each cell's swap exchanges: swap.<cell> (the logic changes),
@@ -72,9 +72,12 @@ endef
 # the logs of LVS (and simulation, with EQUIV) of a DAMAGE: $(call damage_logs,CELL,DAMAGE,EQUIV)
 damage_logs = $(foreach f,lvs_klayout/run_lvs.log lvs_netgen/report.txt $(3),$(call damage_dir,$(1),$(2))/$(f))
 # $(call damage_test,CELL,DAMAGE,LOGS,JUDGE): the test of a damage: what
-# changed, then tests/damage_caught.tcl JUDGE LOGS
+# changed, then tests/damage_caught.tcl JUDGE LOGS; LVS is judged with the
+# layout's port order against the CDL's ($(call damage_ports,CELL))
+damage_ports = $(call lvs_ports,$(1),$(call cell_cdl,$(1)))
 define damage_test
-$(call add_test,$(1).damage_$(2),$(call damage_dir,$(1),$(2))/change.txt $(3) $(DAMAGE_JUDGE),\
+$(call add_test,$(1).damage_$(2),$(call damage_dir,$(1),$(2))/change.txt $(3) $(DAMAGE_JUDGE) \
+	$(BUILD)/$(1)/layout/$(1).mag $(call cell_cdl,$(1)),\
 	cat $(call damage_dir,$(1),$(2))/change.txt && tclsh tests/damage_caught.tcl $(4) $(3))
 endef
 
@@ -94,14 +97,14 @@ $(call damage_test,$(1),space_at_rule,$(call damage_dir,$(1),space_at_rule)/drc/
 $(foreach d,control contact cut $(if $(call swap_pair,$(1)),swap),
 $(call damage_lvs,$(1),$(d)))
 $(call damage_copy,$(1),control,control)
-$(call damage_test,$(1),control,$(call damage_logs,$(1),control,equiv/equiv.out),same)
+$(call damage_test,$(1),control,$(call damage_logs,$(1),control,equiv/equiv.out),same $(call damage_ports,$(1)))
 $(call damage_copy,$(1),contact,contact)
-$(call damage_test,$(1),contact,$(call damage_logs,$(1),contact),caught)
+$(call damage_test,$(1),contact,$(call damage_logs,$(1),contact),caught $(call damage_ports,$(1)))
 $(call damage_copy,$(1),cut,cut)
-$(call damage_test,$(1),cut,$(call damage_logs,$(1),cut,equiv/equiv.out),caught)
+$(call damage_test,$(1),cut,$(call damage_logs,$(1),cut,equiv/equiv.out),caught $(call damage_ports,$(1)))
 
 $(if $(call swap_pair,$(1)),$(call damage_copy,$(1),swap,swap $(call swap_pair,$(1))))
-$(if $(swap.$(1)),$(call damage_test,$(1),swap,$(call damage_logs,$(1),swap,equiv/equiv.out),caught),\
+$(if $(swap.$(1)),$(call damage_test,$(1),swap,$(call damage_logs,$(1),swap,equiv/equiv.out),caught $(call damage_ports,$(1))),\
 	$(call add_test,$(1).damage_swap,$(BUILD)/damage/pairs.mk flow/damage_pairs.tcl $(DAMAGE_JUDGE) \
 	$(if $(swap_same.$(1)),$(call damage_dir,$(1),swap)/change.txt $(call damage_dir,$(1),swap)/equiv/equiv.out),\
 	tclsh flow/damage_pairs.tcl -check $(CELL_DIR) $(1)$(if $(swap_same.$(1)), && \

@@ -5,7 +5,7 @@
 # amplifier's fault also its decision bench.
 FAULTS := $(shell awk '!/^[ \t]*(\#|$$)/ { print $$1 ":" $$2 }' tests/cases/faults/planted.tcl)
 fault_dir = $(BUILD)/faults/$(1)
-fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice
+fault_steps = lvs_netgen/report.txt lvs_klayout/run_lvs.log pex/$(1).pex.spice layout/$(1).mag
 
 # The sub-make always runs (FORCE): it alone knows what the fault's
 # outputs depend on, and does nothing when they are up to date.
@@ -16,10 +16,11 @@ $(foreach s,$(call fault_steps,$(2)),$(call fault_dir,$(1))/$(2)/$(s)) &: FORCE
 	$(MAKE) --no-print-directory BUILD=$(call fault_dir,$(1)) CELL_DIR=$(call fault_dir,$(1))/cells \
 		$(foreach s,$(call fault_steps,$(2)),$(call fault_dir,$(1))/$(2)/$(s))
 
-$(call add_test,$(1).lvs_mismatch,$(call fault_dir,$(1))/$(2)/lvs_klayout/run_lvs.log \
-	$(call fault_dir,$(1))/$(2)/lvs_netgen/report.txt tests/lvs_result.tcl,\
-	tclsh tests/lvs_result.tcl klayout $(call fault_dir,$(1))/$(2)/lvs_klayout/run_lvs.log mismatch && \
-	tclsh tests/lvs_result.tcl netgen $(call fault_dir,$(1))/$(2)/lvs_netgen/report.txt mismatch)
+$(call add_test,$(1).lvs_mismatch,$(foreach s,$(call fault_steps,$(2)),$(call fault_dir,$(1))/$(2)/$(s)) $(LVS_JUDGE),\
+	tclsh tests/lvs_result.tcl klayout $(call fault_dir,$(1))/$(2)/lvs_klayout/run_lvs.log mismatch \
+		-ports $(call fault_dir,$(1))/$(2)/layout/$(2).mag $(call fault_dir,$(1))/cells/$(2)/$(2).cdl $(2) && \
+	tclsh tests/lvs_result.tcl netgen $(call fault_dir,$(1))/$(2)/lvs_netgen/report.txt mismatch \
+		-ports $(call fault_dir,$(1))/$(2)/layout/$(2).mag $(call fault_dir,$(1))/cells/$(2)/$(2).cdl $(2))
 
 $(call add_test,$(1).sim_mismatch,$(call fault_dir,$(1))/$(2)/pex/$(2).pex.spice $(BUILD)/$(LIB_V) $(SIM_SRC),\
 	tclsh tests/expect_exit.tcl 1 tclsh sim/equiv.tcl $(call fault_dir,$(1))/$(2)/pex/$(2).pex.spice \

@@ -37,6 +37,13 @@ MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.ma
 RUN_DRC  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 RUN_LVS  := $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py
 NETGEN_SETUP := $(KIT)/libs.tech/netgen/ihp-sg13g2_setup.tcl
+# LVS is judged by tests/lvs_result.tcl; a cell's always with
+# $(call lvs_ports,CELL,NETLIST): the layout's port order, the port numbers
+# of the cell as Magic built it ($(BUILD)/<cell>/layout/<cell>.mag),
+# against the .SUBCKT line of NETLIST, the netlist LVS compared with
+# (tests/port_order.tcl). Both runners match ports by name only.
+lvs_ports = -ports $(BUILD)/$(1)/layout/$(1).mag $(2) $(1)
+LVS_JUDGE := tests/lvs_result.tcl tests/port_order.tcl
 NPROC    ?= $(shell nproc)
 
 # Tools that keep state in HOME (KLayout's settings, Yosys's history)

@@ -7,6 +7,7 @@ LAYOUT_LIB := $(wildcard tcl/vulpes/*.tcl)
 magic_on = VS_CELL=$(1) VS_MAG=$(abspath $(BUILD)/$(1)/layout) VS_OUT=$(abspath $(@D)) \
 	$(MAGIC) $(2) > $(@D)/magic.log 2>&1
 
+# (the judge of a cell's LVS and its port order: mk/kit.mk, lvs_ports)
 # LVS in a rule's own folder, $(@D), made empty first, of cell CELL:
 # $(call lvs_netgen,EXTRACTED.spice,NETLIST,CELL) writes report.txt;
 # $(call lvs_klayout,GDS,NETLIST,CELL) the kit's deck on the GDS, its log

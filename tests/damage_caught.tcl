@@ -3,13 +3,15 @@
 #
 #   tclsh tests/damage_caught.tcl drc RULE DRC.OUT
 #   tclsh tests/damage_caught.tcl clean DRC.OUT
-#   tclsh tests/damage_caught.tcl caught KLAYOUT.LOG NETGEN.REPORT ?EQUIV.OUT?
-#   tclsh tests/damage_caught.tcl same KLAYOUT.LOG NETGEN.REPORT EQUIV.OUT
+#   tclsh tests/damage_caught.tcl caught ?-ports LAYOUT.mag NETLIST CELL? KLAYOUT.LOG NETGEN.REPORT ?EQUIV.OUT?
+#   tclsh tests/damage_caught.tcl same ?-ports LAYOUT.mag NETLIST CELL? KLAYOUT.LOG NETGEN.REPORT EQUIV.OUT
 #   tclsh tests/damage_caught.tcl agree EQUIV.OUT
 #
 # DRC.OUT is tests/kit_drc.tcl's output, ending "kit_drc.tcl exit status
 # N"; EQUIV.OUT sim/equiv.tcl's, ending "equiv.tcl exit status N"; the
-# LVS reports are read by tests/lvs_result.tcl.
+# LVS reports are read by tests/lvs_result.tcl, with -ports the layout's
+# port order against NETLIST's .SUBCKT CELL line as well (another order is
+# a mismatch of each runner's LVS).
 #   drc     the kit DRC failed naming RULE and no other rule
 #   clean   the kit DRC passed (the same edge at exactly the minimum)
 #   caught  both LVS runners found a mismatch and, given EQUIV.OUT, the
@@ -48,12 +50,20 @@ proc drc {f} {
 
 # LVS: match or mismatch of one runner
 proc lvs {tool report} {
-    global here
-    set rc [catch {exec tclsh [file join $here lvs_result.tcl] $tool $report mismatch 2>@1} out opts]
+    global here ports
+    set rc [catch {exec tclsh [file join $here lvs_result.tcl] $tool $report mismatch {*}$ports 2>@1} out opts]
     set ec [expr {$rc ? [dict get $opts -errorcode] : {}}]
     set code [expr {!$rc ? 0 : [lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "none"}]
-    if {$code ni {0 1}} { puts "no result: [regsub {\nchild process exited abnormally$} $out {}]"; exit 2 }
-    expr {$code == 0 ? "mismatch" : "match"}
+    set out [regsub {\nchild process exited abnormally$} $out {}]
+    if {$code ni {0 1}} { puts "no result: $out"; exit 2 }
+    # what each runner's LVS said (with -ports: the report and the port
+    # order), then its outcome
+    set got [expr {$code == 0 ? "mismatch" : "match"}]
+    foreach l [split $out \n] {
+        if {![regexp {^(klayout|netgen): (match|mismatch) \(want} $l]} { puts "  $l" }
+    }
+    puts "  $tool LVS: $got"
+    return $got
 }
 
 # extracted simulation: {agree N} or {differ "K/N"}
@@ -67,6 +77,12 @@ proc sim {f} {
 }
 
 set mode [lindex $argv 0]
+set ports {}
+if {$mode in {caught same} && [lindex $argv 1] eq "-ports"} {
+    set ports [lrange $argv 1 4]
+    set argv [lreplace $argv 1 4]
+    if {[llength $ports] != 4} { puts "usage: -ports LAYOUT.mag NETLIST CELL"; exit 2 }
+}
 switch -- $mode {
     drc {
         lassign $argv - rule f
@@ -93,7 +109,7 @@ switch -- $mode {
             lassign [sim $elog] verdict n
             dict set got "the extracted simulation" [expr {$verdict eq "differ" ? "mismatch" : "match"}]
         } elseif {$mode eq "same"} {
-            puts "usage: tclsh tests/damage_caught.tcl same KLAYOUT.LOG NETGEN.REPORT EQUIV.OUT"; exit 2
+            puts "usage: tclsh tests/damage_caught.tcl same ?-ports LAYOUT.mag NETLIST CELL? KLAYOUT.LOG NETGEN.REPORT EQUIV.OUT"; exit 2
         }
         set hit [dict keys [dict filter $got value mismatch]]
         set missed [dict keys [dict filter $got value match]]
@@ -118,7 +134,7 @@ switch -- $mode {
     }
     default {
         puts "usage: tclsh tests/damage_caught.tcl drc RULE DRC.OUT | clean DRC.OUT |\
-            caught|same KLAYOUT.LOG NETGEN.REPORT ?EQUIV.OUT? | agree EQUIV.OUT"
+            caught|same ?-ports LAYOUT.mag NETLIST CELL? KLAYOUT.LOG NETGEN.REPORT ?EQUIV.OUT? | agree EQUIV.OUT"
         exit 2
     }
 }

@@ -1,0 +1,4 @@
+* A and ISO exchanged on the .SUBCKT line only
+.SUBCKT isolo_1 ISO A X VDD VSS
+MN2 X y VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
+.ENDS

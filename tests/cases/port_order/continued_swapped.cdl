@@ -1,0 +1,5 @@
+* X and VDD exchanged across a continuation line
+.SUBCKT isolo_1 A ISO VDD
++ X VSS
+MN2 X y VSS VSS sg13_lv_nmos m=1 w=760.00n l=130.00n ng=1
+.ENDS
