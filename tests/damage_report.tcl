@@ -1,6 +1,6 @@
-# Every damage of every cell (mk/damage.mk): what was changed (layer,
-# coordinates in um) and the check that caught it, from the copies'
-# change.txt and the damage tests' outputs.
+# Every damage of every cell (mk/damage.mk, mk/damage_cdl.mk, ...): what
+# was changed (layer, coordinates in um; the netlist's line) and the check
+# that caught it, from the copies' change.txt and the damage tests' outputs.
 #
 #   tclsh tests/damage_report.tcl BUILD "DAMAGE..." CELL...
 #
@@ -13,7 +13,7 @@ proc lines {f} {
     split $t \n
 }
 # what the judge said: its last line that names a check or a fault
-set verdict {^(caught|kit DRC clean|unchanged for|NOT APPLICABLE|NOT CAUGHT|FAIL|no result)|does not apply}
+set verdict {^(caught|kit DRC clean|unchanged for|NOT APPLICABLE|NOT CAUGHT|FAIL|no result|(klayout|netgen): (match|mismatch) \(want)|does not apply}
 set bad 0
 foreach c $cells {
     puts "== $c"
@@ -22,7 +22,7 @@ foreach c $cells {
         set result [lindex [lines $t.result] 0]
         set said [lsearch -all -inline -regexp [lines $t.out] $verdict]
         if {$result ne "PASS"} { incr bad }
-        puts [format "%-16s %s" $k [expr {$result eq "" ? "NO RESULT" : $result}]]
+        puts [format "%-22s %s" $k [expr {$result eq "" ? "NO RESULT" : $result}]]
         foreach l [lines [file join $build damage $c $k change.txt]] { puts "    changed: $l" }
         foreach l $said { puts "    -> $l" }
     }

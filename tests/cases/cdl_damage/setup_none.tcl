@@ -1,0 +1,2 @@
+# a netgen setup giving MOS no tolerance
+property default
