@@ -34,11 +34,14 @@ Both set the machine up first (`flow/setup.sh`, idempotent):
 Views are built at every corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast
 1.32 V -40 C) and checked at each. `make block` builds the spine block on
 its own. CI runs `.ci/run`: set-up, `unmet.tsv` (the figures not yet met),
-then `make test`, which runs in two stages: first the central cells (every
-flip-flop with its Liberty arcs) and the routed block, then every other
-test; the second runs only when the first passed, and what did not run
-counts as failed. `make test` takes 37 minutes pinned to 2 cores (`taskset
--c 0,1`, 70 CPU-minutes), from a fresh clone with an empty `HOME`.
+then `make test` with the user's cases beside the clone (`SHARED=../shared`:
+the netlists of `cases/c-1/` through both LVS runners; without that folder
+the run fails and says so). `make test` runs in two stages: first the
+central cells (every flip-flop with its Liberty arcs) and the routed
+block, then every other test; the second runs only when the first passed,
+and what did not run counts as failed. `make test` takes 37 minutes
+pinned to 2 cores (`taskset -c 0,1`, 70 CPU-minutes), from a fresh clone
+with an empty `HOME`.
 
 `make findings` writes `doc/kit-findings.md`: the kit's own nearest cells
 (each cell's `compare`, and `sg13g2_inv_1`) through the same checks as
@@ -77,7 +80,8 @@ takes every folder holding both.
 
 - `<cell>.cdl`: the hand-written netlist, `.SUBCKT <cell>` with the ports
   in order and a `*.PININFO` line giving each port's direction (`I`, `O`,
-  `B`). LVS compares the layout with it; the benches take its port order.
+  `B`). LVS compares the layout with it, the port order too; the benches
+  take its port order.
 - `<cell>.tcl`: the Magic Tcl floorplan (`package require vulpes_layout`,
   then `vs::begin ...`), opened by one `vs::cell <cell> {key value ...}`
   block, the cell's declaration. `tcl/vulpes/decl.tcl` reads it for every
@@ -106,7 +110,19 @@ What each step reads, in order:
    declaration's `kind`, `site`, `compare` and `sense`.
 2. Magic runs the floorplan: GDS, DRC (Magic and the kit's KLayout deck),
    extraction, LVS against the CDL (netgen and the kit's KLayout deck), the
-   LEF abstract, merged into `lef/vulpes_shift.lef`.
+   LEF abstract, merged into `lef/vulpes_shift.lef`. Both LVS runners match
+   ports by name, so each runner's LVS (`tests/lvs_result.tcl`) also
+   compares the CDL's `.SUBCKT` port order with the layout's: the port
+   numbers of the cell as Magic built it, `build/<cell>/layout/<cell>.mag`
+   (`vs::finish` numbers the ports in the order of the source's `vs::pin`
+   calls, then VDD and VSS; Magic's extraction and LEF are written from that
+   file; the GDS holds no port numbers, so LVS of a damaged GDS copy reads
+   its cell's). Another order, a port missing or one more is a mismatch of
+   each runner, named with both orders and the file
+   (`tests/port_order.tcl`). The tolerances on W and L are the
+   runners' own: netgen's the kit's setup file gives (1 % for MOS); the
+   kit's KLayout deck sets none for MOS, so KLayout's built-in 1e-6
+   relative applies (measured: +0.9 ppm matches, +1.1 ppm does not).
 3. `char/char.tcl` characterises the extracted netlist at each corner from
    the declaration; `char/cell_lib.tcl` writes the cell's Liberty group and
    its datasheet figures; `char/library.tcl` the Liberty of each corner,
@@ -123,9 +139,11 @@ What each step reads, in order:
 7. A row cell the block should use goes into `VULPES_CELLS` of
    `block/spine/config.mk` and the block's RTL.
 8. Every cell then gets, with no edit: damaged copies of its GDS, LEF and
-   Liberty that the checks must reject (`damage.report` lists them), the
-   LEF against its layout, the XOR with the kit's cells, and the
-   independent re-measurement of every Liberty entry.
+   Liberty that the checks must reject (`damage.report` lists them), damaged
+   copies of its CDL that LVS alone must reject (two ports exchanged; one
+   transistor's W or L just past each runner's tolerance) or, just inside a
+   runner's tolerance, accept, the LEF against its layout, the XOR with the
+   kit's cells, and the independent re-measurement of every Liberty entry.
 
 `make` then rebuilds the committed views (`lib/`, `lef/`, `verilog/`,
 `doc/`).
@@ -151,6 +169,9 @@ then fail.
 | `block/spine/` | OpenROAD-flow-scripts block: an 8-bit counter through isolo_1 into dtsaff_1; `constraint.sdc` holds SPEC.md's sign-off values, `signoff.mk` the corners and their OpenRCX rules |
 | `mk/`, `tests/` | the make rules of each step and the checks that judge them |
 | `flow/damage.py`, `mk/damage.mk` | damaged copies of every cell's GDS (`build/damage/`): a space under the rule, a contact removed, two inputs swapped, an inner node cut; DRC, LVS or the extracted simulation must reject each |
+| `tests/lvs_result.tcl`, `tests/port_order.tcl` | the LVS judge: a runner's report, and the CDL's `.SUBCKT` port order against the layout's port numbers (`build/<cell>/layout/<cell>.mag`); used for every cell's LVS, its damaged copies, planted faults and the shared cases (the routed block and the kit's cells, whose GDS carries no port numbers, are judged on the report alone) |
+| `flow/cdl_damage.tcl`, `mk/damage_cdl.mk` | damaged copies of every cell's landed CDL (`build/damage/<cell>/cdl_<damage>/`), both LVS runners on the cell's built layout: the first two ports exchanged on the `.SUBCKT` line (both must mismatch); W, then L, of the first transistor with no parallel twin (when each has one: the first and its twins) up by 1.1 x a runner's tolerance (that runner must mismatch) and by 0.9 x (it must match); netgen's tolerance read from the kit's setup file (1 %), KLayout's built-in 1e-6 relative stated there, with how it was measured |
+| `mk/shared_cases.mk` | the user's cases beside the clone (`SHARED`, `../shared`): each netlist of `cases/c-1/` through both LVS runners on its cell's layout (the cell: the name before the first dot), each must mismatch (`c-1.<file>`); `shared.c-1` fails when the folder is absent, and `.ci/run` says so |
 | `tests/lef_layout.py` | the LEF against the layout: pins on their net's metal, OBS over the rest, SIZE the boundary; a copy with a pin moved off must fail |
 | `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
 | `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes; `tests/liberty_agree.tcl` judges the Liberty against it, and damaged copies of the Liberty against it |
