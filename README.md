@@ -34,13 +34,16 @@ Both set the machine up first (`flow/setup.sh`, idempotent):
 Views are built at every corner (typ 1.20 V 25 C, slow 1.08 V 125 C, fast
 1.32 V -40 C) and checked at each. `make block` builds the spine block on
 its own. CI runs `.ci/run`: set-up, `unmet.tsv` (the figures not yet met),
-then `make test`, which runs in two stages: first every check of the
-central cells (those whose declaration says `release 1`: the mission's
-five first cells) and of their planted faults, every flip-flop with its
-Liberty arcs, the library's Liberty, the routed block and the issues'
-cases, then every other test; the second runs only when the first
-passed, and what did not run counts as failed. `make test` takes 37 minutes pinned to 2 cores (`taskset
--c 0,1`, 70 CPU-minutes), from a fresh clone with an empty `HOME`.
+then `make test` with the issues' cases beside the clone
+(`SHARED=../shared`: each file of `cases/c-N/` run as its README asks;
+without that folder the run fails and says so). `make test` runs in two
+stages: first every check of the central cells (those whose declaration
+says `release 1`: the mission's five first cells) and of their planted
+faults, every flip-flop with its Liberty arcs, the library's Liberty, the
+routed block and the issues' cases, then every other test; the second
+runs only when the first passed, and what did not run counts as failed.
+`make test` takes 37 minutes pinned to 2 cores (`taskset -c 0,1`, 70
+CPU-minutes), from a fresh clone with an empty `HOME`.
 
 `make findings` writes `doc/kit-findings.md`: the kit's own nearest cells
 (each cell's `compare`, and `sg13g2_inv_1`) through the same checks as
@@ -131,7 +134,8 @@ takes every folder holding both.
 
 - `<cell>.cdl`: the hand-written netlist, `.SUBCKT <cell>` with the ports
   in order and a `*.PININFO` line giving each port's direction (`I`, `O`,
-  `B`). LVS compares the layout with it; the benches take its port order.
+  `B`). LVS compares the layout with it, the port order too; the benches
+  take its port order.
 - `<cell>.tcl`: the Magic Tcl floorplan (`package require vulpes_layout`,
   then `vs::begin ...`), opened by one `vs::cell <cell> {key value ...}`
   block, the cell's declaration. `tcl/vulpes/decl.tcl` reads it for every
@@ -161,7 +165,19 @@ What each step reads, in order:
    declaration's `kind`, `site`, `compare` and `sense`.
 2. Magic runs the floorplan: GDS, DRC (Magic and the kit's KLayout deck),
    extraction, LVS against the CDL (netgen and the kit's KLayout deck), the
-   LEF abstract, merged into `lef/vulpes_shift.lef`.
+   LEF abstract, merged into `lef/vulpes_shift.lef`. Both LVS runners match
+   ports by name, so each runner's LVS (`tests/lvs_result.tcl`) also
+   compares the CDL's `.SUBCKT` port order with the layout's: the port
+   numbers of the cell as Magic built it, `build/<cell>/layout/<cell>.mag`
+   (`vs::finish` numbers the ports in the order of the source's `vs::pin`
+   calls, then VDD and VSS; Magic's extraction and LEF are written from that
+   file; the GDS holds no port numbers, so LVS of a damaged GDS copy reads
+   its cell's). Another order, a port missing or one more is a mismatch of
+   each runner, named with both orders and the file
+   (`tests/port_order.tcl`). The tolerances on W and L are the
+   runners' own: netgen's the kit's setup file gives (1 % for MOS); the
+   kit's KLayout deck sets none for MOS, so KLayout's built-in 1e-6
+   relative applies (measured: +0.9 ppm matches, +1.1 ppm does not).
 3. `char/char.tcl` characterises the extracted netlist at each corner from
    the declaration; `char/cell_lib.tcl` writes the cell's Liberty group and
    its datasheet figures; `char/library.tcl` the Liberty of each corner,
@@ -178,12 +194,15 @@ What each step reads, in order:
 7. A row cell the block should use goes into `VULPES_CELLS` of
    `block/spine/config.mk` and the block's RTL.
 8. Every cell then gets, with no edit: damaged copies of its GDS, LEF and
-   Liberty that the checks must reject (`damage.report` lists them), the
-   LEF against its layout, the XOR with the kit's cells, and the
-   independent re-measurement of every Liberty entry and of what the
-   cell does, against which the Liberty's and the Verilog's entries that
-   no number shows are judged (timing sense and type, functions, the ff
-   group and clock, isolation roles, each output's supplies).
+   Liberty that the checks must reject (`damage.report` lists them), damaged
+   copies of its CDL that LVS alone must reject (two ports exchanged; one
+   transistor's W or L just past each runner's tolerance) or, just inside a
+   runner's tolerance, accept, the LEF against its layout, the XOR with the
+   kit's cells, and the independent re-measurement of every Liberty entry
+   and of what the cell does, against which the Liberty's and the
+   Verilog's entries that no number shows are judged (timing sense and
+   type, functions, the ff group and clock, isolation roles, each
+   output's supplies).
 
 `make` then rebuilds the committed views (`lib/`, `lef/`, `verilog/`,
 `doc/`).
@@ -209,12 +228,15 @@ then fail.
 | `block/spine/` | OpenROAD-flow-scripts block: an 8-bit counter through isolo_1 into dtsaff_1; `constraint.sdc` holds SPEC.md's sign-off values, `signoff.mk` the corners and their OpenRCX rules |
 | `mk/`, `tests/` | the make rules of each step and the checks that judge them |
 | `flow/damage.py`, `mk/damage.mk` | damaged copies of every cell's GDS (`build/damage/`): a space under the rule, a contact removed, two inputs swapped, an inner node cut; DRC, LVS or the extracted simulation must reject each |
+| `tests/lvs_result.tcl`, `tests/port_order.tcl` | the LVS judge: a runner's report, and the CDL's `.SUBCKT` port order against the layout's port numbers (`build/<cell>/layout/<cell>.mag`); used for every cell's LVS, its damaged copies, planted faults and the shared cases (the routed block and the kit's cells, whose GDS carries no port numbers, are judged on the report alone) |
+| `flow/cdl_damage.tcl`, `mk/damage_cdl.mk` | damaged copies of every cell's landed CDL (`build/damage/<cell>/cdl_<damage>/`), both LVS runners on the cell's built layout: the first two ports exchanged on the `.SUBCKT` line (both must mismatch); W, then L, of the first transistor with no parallel twin (when each has one: the first and its twins) up by 1.1 x a runner's tolerance (that runner must mismatch) and by 0.9 x (it must match); netgen's tolerance read from the kit's setup file (1 %), KLayout's built-in 1e-6 relative stated there, with how it was measured |
+| `mk/shared_cases.mk`, `tests/shared_cases.tcl` | the issues' cases beside the clone (`SHARED`, `../shared`), run as they are every time: each netlist of `cases/c-1/` through both LVS runners on its cell's layout (the cell: the name before the first dot), each must mismatch (`case.c-1.<file>`); each file of `cases/c-2/` through `tests/liberty_reject.tcl` (`case.c-2.<file>`); `case.shared` fails when a folder is absent or empty |
 | `tests/lef_layout.py` | the LEF against the layout: pins on their net's metal, OBS over the rest, SIZE the boundary; a copy with a pin moved off must fail |
 | `tests/kit_xor.py` | Activ, GatPoly and Metal1 of every cell XORed with every kit cell: none may be equal; the nearest kit cell named |
 | `tests/remeasure.tcl`, `tests/remeasure/` | an independent bench (no code shared with `char/`) that re-measures every Liberty entry at a point between the indexes, and what the cell does without reading its declaration's functions: a cell without state's truth table (every input state held), hence its arcs and their senses; a flip-flop's capturing edge (its rising edge moves the outputs, its falling edge with the data opposite does not) and the level each output takes for each data value; each output's high and low voltage |
 | `tests/liberty_agree.tcl`, `tests/liberty_behaviour.tcl` | the Liberty against the re-measurement: every number, and every entry no number shows (timing_sense, timing_type, function, ff group and `clock`, isolation enable and data pins, related power and ground pins); `tests/liberty_damage.tcl` damaged copies of each (a delay halved, rise and fall swapped, hold for setup, capacitance doubled, the smaller edge for the larger, a sense flipped, an edge swapped, a function inverted, isolation roles exchanged), each of which it must reject |
 | `tests/verilog_behaviour.tcl` | the Verilog's specify block against the re-measurement: each path's polarity, edge and data sense |
-| `tests/liberty_reject.tcl`, `mk/shared_cases.mk` | a changed Liberty file or cell source (the inputs of `../shared/cases/c-2/`, run by `make test` from there) must make the Liberty disagree with the re-measurement; the Liberty written from each cell's own source must not |
+| `tests/liberty_reject.tcl` | a changed Liberty file or cell source (the inputs of `../shared/cases/c-2/`) must make the Liberty disagree with the re-measurement; the Liberty written from each cell's own source must not (`<cell>.liberty_from_source`) |
 | `tests/remeasure_figures.tcl`, `tests/datasheet_agree.tcl`, `mk/views_agree.mk` | the same bench measures the datasheets' own figures (a flip-flop's energy per cycle, setup, hold; the kit cell's "our bench" column) at the page's point; the judge holds every figure of each page and every measured value of the cell's `unmet.tsv` rows to it, to the built Liberty or to the kit's Liberty (`<cell>.datasheet_agree`, see "What judges the figures") |
 | `tests/cases/<check>/*.case` | gate cases: each check run on inputs just inside and just past each of its limits (`tests/gate_case.tcl`; inputs made by `tests/case_inputs.tcl`, `tests/gds_edit.py`) |
 | `tests/extrema.tcl`, `tests/extrema.py`, `tests/cases/extrema/` | every least, largest or worst value that is judged, reported or written (max_capacitance, the setup and hold figures, the guard band, the worst points, the limits, the block's worst slacks) run on unequal candidates given in both orders, against the answer each case states |
