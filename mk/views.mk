@@ -52,6 +52,11 @@ README.md: $(README_INPUTS)
 	$(call readme_cmd)
 VIEWS += README.md
 $(eval $(call add_test,readme.table,$(README_INPUTS) README.md,$(call readme_cmd,-check)))
+# the README's CI time, as flow/ci_time.sh measured it (doc/ci-time.md),
+# within the budget: two thirds of CI's 60 minutes on its 2 cores
+CI_BUDGET := 40
+$(eval $(call add_test,readme.ci_time,README.md doc/ci-time.md tests/ci_time.tcl,\
+	tclsh tests/ci_time.tcl README.md doc/ci-time.md $(CI_BUDGET)))
 
 # --- robustness
 $(eval $(call add_test,robust.nokit,tests/robust_nokit.tcl,\

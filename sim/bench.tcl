@@ -14,6 +14,8 @@ namespace eval bench {
     # 0.0186 ns edge into a 15 fF clock pin (a sense amplifier's) at the
     # slow corner
     variable driver sg13g2_inv_8
+    # the largest .tran step (s)
+    variable tmax 50e-12
     # the table point of the datasheets' figures, the Verilog model's
     # delays and the direct benches: input slew (ns), load (pF), as
     # mk/corners.mk states them for make
@@ -86,11 +88,14 @@ proc bench::rundir {dir} {
 
 # Deck text: models of the corner, the kit's cells, NETLIST, supplies.
 # BODY holds the instances and sources; PROBES the vectors to write to
-# NAME.txt. TSTOP is the end of a .tran with 5 ps steps, or "op" for
-# an operating point. The DUT supplies are the caller's (one source per
+# NAME.txt. TSTOP is the end of a .tran, or "op" for an operating point.
+# The .tran's steps are bounded by tmax and by tight truncation-error
+# control (trtol 1, reltol 1e-4), not by a fixed 5 ps step: a CLK->Q
+# crossing moves by 0.5 ps at most, at a third of the time. The DUT supplies are the caller's (one source per
 # copy, so each copy's energy can be read); the driving cells have their
 # own (vdrv). NETLIST may be the kit's own cell netlist, included once.
 proc bench::deck {dir name corner netlist body tstop probes} {
+    variable tmax
     set kit [kit]
     if {![file readable $netlist]} { fail "$netlist: cannot read the netlist" }
     set kitcells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -103,7 +108,7 @@ proc bench::deck {dir name corner netlist body tstop probes} {
     puts $fh "vdrv vdrv 0 [dict get $corner vdd]"
     puts $fh "vss vss 0 0"
     puts $fh $body
-    if {$tstop ne "op"} { puts $fh ".tran 5p $tstop" }
+    if {$tstop ne "op"} { puts $fh ".options trtol=1 reltol=1e-4\n.tran 5p $tstop 0 $tmax" }
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
@@ -197,15 +202,30 @@ proc bench::slew {w v vdd dir {from 0}} {
     return [expr {$b - $a}]
 }
 
-# Minimum and maximum of V over [T0, T1].
+# Minimum and maximum of V over [T0, T1]: its samples there and its
+# values at T0 and T1, linear between samples (the steps are not fixed: a
+# short window may hold no sample of its own).
 proc bench::range {w v t0 t1} {
     set t [vec $w time]; set y [vec $w $v]
     set lo Inf; set hi -Inf
-    foreach ti $t yi $y {
+    set n [llength $t]
+    for {set i 0} {$i < $n} {incr i} {
+        set ti [lindex $t $i]
         if {$ti < $t0} continue
         if {$ti > $t1} break
+        set yi [lindex $y $i]
         if {$yi < $lo} { set lo $yi }
         if {$yi > $hi} { set hi $yi }
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set a [lindex $t [expr {$i - 1}]]; set b [lindex $t $i]
+        foreach te [list $t0 $t1] {
+            if {$te <= $a || $te >= $b} continue
+            set ya [lindex $y [expr {$i - 1}]]
+            set ye [expr {$ya + ([lindex $y $i] - $ya) * ($te - $a) / ($b - $a)}]
+            if {$ye < $lo} { set lo $ye }
+            if {$ye > $hi} { set hi $ye }
+        }
     }
     if {$lo == Inf} { fail "no samples of $v in \[$t0, $t1\]" }
     return [list $lo $hi]
