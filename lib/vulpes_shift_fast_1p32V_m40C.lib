@@ -103,7 +103,7 @@ library (vulpes_shift_fast_1p32V_m40C) {
     }
     leakage_power () {
       when : "CLK&INP&!INN&!Q&QN";
-      value : 166020000;
+      value : 166021000;
     }
     leakage_power () {
       when : "CLK&INP&!INN&Q&!QN";
@@ -119,29 +119,29 @@ library (vulpes_shift_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.001808;
+      capacitance : 0.001811;
       rise_capacitance : 0.002036;
-      fall_capacitance : 0.001580;
+      fall_capacitance : 0.001585;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0470, -0.0899, -0.1201, -0.1475, -0.1787", \
-            "-0.0078, -0.0508, -0.0967, -0.1622, -0.2110", \
-            "0.0879, 0.0557, 0.0363, -0.0517, -0.1730", \
-            "0.3017, 0.3029, 0.3365, 0.2261, -0.0323", \
-            "0.6582, 0.7024, 0.8101, 0.6666, 0.2422");
+          values ("-0.0470, -0.0899, -0.1201, -0.1477, -0.1769", \
+            "-0.0087, -0.0499, -0.0967, -0.1613, -0.2100", \
+            "0.0879, 0.0605, 0.0373, -0.0499, -0.1730", \
+            "0.3009, 0.3137, 0.3385, 0.2281, -0.0302", \
+            "0.6583, 0.7150, 0.8159, 0.6693, 0.2481");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0481, -0.0921, -0.1223, -0.1497, -0.1800", \
-            "-0.0176, -0.0606, -0.1074, -0.1698, -0.2187", \
-            "0.0635, 0.0293, 0.0078, -0.0760, -0.1941", \
-            "0.2429, 0.2390, 0.2674, 0.1651, -0.0840", \
-            "0.5425, 0.5776, 0.6762, 0.5472, 0.1385");
+          values ("-0.0479, -0.0911, -0.1214, -0.1489, -0.1790", \
+            "-0.0176, -0.0597, -0.1064, -0.1700, -0.2177", \
+            "0.0636, 0.0334, 0.0080, -0.0760, -0.1932", \
+            "0.2433, 0.2502, 0.2701, 0.1666, -0.0818", \
+            "0.5426, 0.5906, 0.6780, 0.5459, 0.1444");
         }
       }
       timing () {
@@ -150,20 +150,20 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0678, 0.1243, 0.1663, 0.2083, 0.2643", \
-            "0.1108, 0.1732, 0.2367, 0.3061, 0.3757", \
-            "0.1712, 0.2427, 0.3199, 0.4256, 0.5359", \
-            "0.3304, 0.4258, 0.5392, 0.6008, 0.7235", \
-            "0.5952, 0.7209, 0.8851, 0.9251, 0.8207");
+          values ("0.0679, 0.1229, 0.1657, 0.2078, 0.2640", \
+            "0.1109, 0.1728, 0.2362, 0.3046, 0.3763", \
+            "0.1722, 0.2455, 0.3236, 0.4256, 0.5359", \
+            "0.3315, 0.4357, 0.5431, 0.6016, 0.7312", \
+            "0.5942, 0.7290, 0.8783, 0.9231, 0.8226");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0695, 0.1250, 0.1670, 0.2091, 0.2660", \
-            "0.1178, 0.1802, 0.2437, 0.3131, 0.3841", \
-            "0.1940, 0.2666, 0.3448, 0.4471, 0.5550", \
-            "0.3856, 0.4836, 0.5988, 0.6569, 0.7784", \
-            "0.7041, 0.8354, 1.0049, 1.0359, 0.9232");
+          values ("0.0703, 0.1231, 0.1662, 0.2092, 0.2646", \
+            "0.1178, 0.1795, 0.2428, 0.3124, 0.3837", \
+            "0.1944, 0.2704, 0.3484, 0.4483, 0.5561", \
+            "0.3872, 0.4876, 0.5985, 0.6577, 0.7845", \
+            "0.7011, 0.8393, 0.9990, 1.0329, 0.9241");
         }
       }
     }
@@ -172,29 +172,29 @@ library (vulpes_shift_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.001824;
+      capacitance : 0.001826;
       rise_capacitance : 0.002070;
-      fall_capacitance : 0.001578;
+      fall_capacitance : 0.001583;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0470, -0.0909, -0.1211, -0.1485, -0.1787", \
-            "-0.0108, -0.0538, -0.1007, -0.1632, -0.2120", \
-            "0.0829, 0.0487, 0.0273, -0.0567, -0.1750", \
-            "0.2898, 0.2859, 0.3143, 0.2120, -0.0373", \
-            "0.6352, 0.6704, 0.7690, 0.6399, 0.2312");
+          values ("-0.0469, -0.0901, -0.1202, -0.1477, -0.1778", \
+            "-0.0107, -0.0529, -0.0998, -0.1633, -0.2110", \
+            "0.0830, 0.0526, 0.0273, -0.0568, -0.1744", \
+            "0.2900, 0.2971, 0.3169, 0.2134, -0.0354", \
+            "0.6353, 0.6835, 0.7708, 0.6388, 0.2370");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0480, -0.0911, -0.1213, -0.1487, -0.1800", \
-            "-0.0147, -0.0575, -0.1034, -0.1689, -0.2177", \
-            "0.0685, 0.0363, 0.0169, -0.0710, -0.1921", \
-            "0.2548, 0.2560, 0.2896, 0.1792, -0.0790", \
-            "0.5655, 0.6096, 0.7174, 0.5738, 0.1495");
+          values ("-0.0480, -0.0910, -0.1213, -0.1489, -0.1780", \
+            "-0.0155, -0.0566, -0.1034, -0.1680, -0.2167", \
+            "0.0686, 0.0413, 0.0180, -0.0691, -0.1921", \
+            "0.2542, 0.2669, 0.2917, 0.1813, -0.0767", \
+            "0.5655, 0.6221, 0.7231, 0.5765, 0.1554");
         }
       }
       timing () {
@@ -203,20 +203,20 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0685, 0.1239, 0.1658, 0.2079, 0.2648", \
-            "0.1116, 0.1739, 0.2373, 0.3066, 0.3774", \
-            "0.1751, 0.2477, 0.3259, 0.4282, 0.5361", \
-            "0.3394, 0.4375, 0.5526, 0.6106, 0.7322", \
-            "0.6122, 0.7435, 0.9130, 0.9440, 0.8312");
+          values ("0.0696, 0.1222, 0.1651, 0.2082, 0.2636", \
+            "0.1115, 0.1732, 0.2365, 0.3058, 0.3770", \
+            "0.1755, 0.2517, 0.3296, 0.4295, 0.5373", \
+            "0.3413, 0.4415, 0.5524, 0.6119, 0.7386", \
+            "0.6092, 0.7473, 0.9070, 0.9409, 0.8320");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0687, 0.1254, 0.1674, 0.2095, 0.2655", \
-            "0.1171, 0.1796, 0.2431, 0.3126, 0.3824", \
-            "0.1901, 0.2616, 0.3388, 0.4446, 0.5549", \
-            "0.3766, 0.4720, 0.5855, 0.6470, 0.7698", \
-            "0.6871, 0.8127, 0.9770, 1.0171, 0.9127");
+          values ("0.0687, 0.1239, 0.1668, 0.2089, 0.2651", \
+            "0.1171, 0.1791, 0.2426, 0.3110, 0.3831", \
+            "0.1910, 0.2643, 0.3424, 0.4445, 0.5548", \
+            "0.3773, 0.4818, 0.5892, 0.6477, 0.7771", \
+            "0.6860, 0.8210, 0.9704, 1.0151, 0.9146");
         }
       }
     }
@@ -226,18 +226,18 @@ library (vulpes_shift_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.015740;
-      rise_capacitance : 0.015874;
-      fall_capacitance : 0.015607;
+      capacitance : 0.015761;
+      rise_capacitance : 0.015879;
+      fall_capacitance : 0.015642;
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (vs_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.036756, 0.036566, 0.037595, 0.039722, 0.043604, 0.052316, 0.074555");
+          values ("0.036840, 0.036592, 0.037717, 0.039747, 0.043759, 0.052415, 0.074583");
         }
         fall_power (vs_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.049352, 0.047845, 0.047880, 0.048963, 0.052337, 0.060499, 0.078605");
+          values ("0.049373, 0.047854, 0.047904, 0.049001, 0.052420, 0.060586, 0.078737");
         }
       }
       timing () {
@@ -245,11 +245,11 @@ library (vulpes_shift_fast_1p32V_m40C) {
         timing_type : min_pulse_width;
         rise_constraint (vs_mpw_5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.1347, 0.1672, 0.2301, 0.3126, 0.4089");
+          values ("0.1347, 0.1667, 0.2304, 0.3125, 0.4091");
         }
         fall_constraint (vs_mpw_5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0557, 0.1138, 0.1217, 0.0116, 0.0010");
+          values ("0.0557, 0.1132, 0.1215, 0.0053, 0.0072");
         }
       }
     }
@@ -267,46 +267,46 @@ library (vulpes_shift_fast_1p32V_m40C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.3083, 0.3680, 0.3997, 0.4505, 0.5349, 0.6754, 0.9095", \
-            "0.3397, 0.3994, 0.4311, 0.4819, 0.5663, 0.7067, 0.9408", \
-            "0.3606, 0.4202, 0.4520, 0.5028, 0.5872, 0.7276, 0.9617", \
-            "0.3899, 0.4495, 0.4813, 0.5321, 0.6165, 0.7569, 0.9910", \
-            "0.4275, 0.4872, 0.5189, 0.5698, 0.6541, 0.7946, 1.0287", \
-            "0.4762, 0.5357, 0.5675, 0.6183, 0.7027, 0.8432, 1.0773", \
-            "0.5460, 0.6052, 0.6369, 0.6877, 0.7721, 0.9125, 1.1466");
+          values ("0.3083, 0.3682, 0.3999, 0.4507, 0.5353, 0.6755, 0.9099", \
+            "0.3397, 0.3995, 0.4310, 0.4818, 0.5662, 0.7070, 0.9412", \
+            "0.3602, 0.4204, 0.4522, 0.5029, 0.5872, 0.7275, 0.9620", \
+            "0.3900, 0.4498, 0.4815, 0.5318, 0.6168, 0.7566, 0.9907", \
+            "0.4277, 0.4873, 0.5192, 0.5700, 0.6546, 0.7946, 1.0286", \
+            "0.4759, 0.5359, 0.5674, 0.6182, 0.7029, 0.8436, 1.0771", \
+            "0.5455, 0.6048, 0.6366, 0.6874, 0.7718, 0.9123, 1.1465");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0234, 0.0829, 0.1244, 0.1956, 0.3175, 0.5228, 0.8659", \
-            "0.0234, 0.0829, 0.1244, 0.1956, 0.3175, 0.5228, 0.8659", \
-            "0.0236, 0.0828, 0.1244, 0.1956, 0.3175, 0.5228, 0.8659", \
-            "0.0236, 0.0828, 0.1244, 0.1956, 0.3175, 0.5228, 0.8659", \
-            "0.0236, 0.0829, 0.1245, 0.1956, 0.3175, 0.5228, 0.8659", \
-            "0.0233, 0.0829, 0.1244, 0.1956, 0.3175, 0.5229, 0.8659", \
-            "0.0232, 0.0826, 0.1242, 0.1954, 0.3175, 0.5228, 0.8659");
+          values ("0.0243, 0.0831, 0.1245, 0.1957, 0.3176, 0.5229, 0.8665", \
+            "0.0245, 0.0830, 0.1248, 0.1956, 0.3176, 0.5230, 0.8664", \
+            "0.0244, 0.0834, 0.1245, 0.1957, 0.3175, 0.5229, 0.8661", \
+            "0.0245, 0.0834, 0.1249, 0.1956, 0.3176, 0.5229, 0.8664", \
+            "0.0245, 0.0833, 0.1249, 0.1959, 0.3176, 0.5231, 0.8661", \
+            "0.0246, 0.0835, 0.1247, 0.1958, 0.3177, 0.5231, 0.8660", \
+            "0.0238, 0.0832, 0.1245, 0.1957, 0.3176, 0.5232, 0.8665");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.2080, 0.2594, 0.2882, 0.3307, 0.3954, 0.5008, 0.6761", \
-            "0.2395, 0.2910, 0.3197, 0.3623, 0.4270, 0.5323, 0.7076", \
-            "0.2606, 0.3121, 0.3408, 0.3834, 0.4481, 0.5534, 0.7288", \
-            "0.2904, 0.3420, 0.3707, 0.4133, 0.4780, 0.5833, 0.7586", \
-            "0.3289, 0.3807, 0.4095, 0.4521, 0.5168, 0.6221, 0.7974", \
-            "0.3781, 0.4301, 0.4591, 0.5018, 0.5666, 0.6719, 0.8472", \
-            "0.4475, 0.4992, 0.5282, 0.5710, 0.6360, 0.7415, 0.9168");
+          values ("0.2081, 0.2596, 0.2883, 0.3308, 0.3957, 0.5010, 0.6763", \
+            "0.2395, 0.2910, 0.3196, 0.3621, 0.4268, 0.5322, 0.7079", \
+            "0.2604, 0.3121, 0.3410, 0.3834, 0.4481, 0.5533, 0.7289", \
+            "0.2904, 0.3422, 0.3708, 0.4129, 0.4783, 0.5832, 0.7583", \
+            "0.3291, 0.3807, 0.4097, 0.4522, 0.5172, 0.6220, 0.7972", \
+            "0.3779, 0.4302, 0.4589, 0.5016, 0.5667, 0.6720, 0.8470", \
+            "0.4470, 0.4988, 0.5278, 0.5706, 0.6354, 0.7415, 0.9165");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0175, 0.0684, 0.1003, 0.1493, 0.2312, 0.3727, 0.6154", \
-            "0.0174, 0.0684, 0.1003, 0.1493, 0.2312, 0.3727, 0.6154", \
-            "0.0175, 0.0684, 0.1004, 0.1493, 0.2312, 0.3727, 0.6154", \
-            "0.0174, 0.0685, 0.1004, 0.1493, 0.2312, 0.3727, 0.6154", \
-            "0.0176, 0.0687, 0.1005, 0.1494, 0.2312, 0.3727, 0.6154", \
-            "0.0175, 0.0691, 0.1011, 0.1498, 0.2314, 0.3728, 0.6154", \
-            "0.0175, 0.0689, 0.1010, 0.1500, 0.2319, 0.3732, 0.6156");
+          values ("0.0177, 0.0684, 0.1004, 0.1494, 0.2317, 0.3728, 0.6160", \
+            "0.0178, 0.0685, 0.1005, 0.1493, 0.2314, 0.3737, 0.6163", \
+            "0.0179, 0.0685, 0.1004, 0.1493, 0.2313, 0.3728, 0.6156", \
+            "0.0178, 0.0686, 0.1005, 0.1493, 0.2313, 0.3734, 0.6155", \
+            "0.0179, 0.0688, 0.1007, 0.1494, 0.2316, 0.3729, 0.6162", \
+            "0.0178, 0.0692, 0.1011, 0.1499, 0.2322, 0.3735, 0.6156", \
+            "0.0181, 0.0689, 0.1011, 0.1502, 0.2328, 0.3746, 0.6161");
         }
       }
       internal_power () {
@@ -315,24 +315,24 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.043882, 0.044613, 0.044839, 0.045020, 0.045136, 0.045201, 0.045237", \
-            "0.043864, 0.044595, 0.044820, 0.044999, 0.045117, 0.045182, 0.045217", \
-            "0.043836, 0.044567, 0.044792, 0.044971, 0.045088, 0.045154, 0.045188", \
-            "0.043768, 0.044498, 0.044723, 0.044901, 0.045018, 0.045084, 0.045118", \
-            "0.043575, 0.044301, 0.044524, 0.044703, 0.044820, 0.044885, 0.044920", \
-            "0.043244, 0.043972, 0.044196, 0.044374, 0.044491, 0.044557, 0.044592", \
-            "0.043172, 0.043908, 0.044132, 0.044310, 0.044426, 0.044490, 0.044523");
+          values ("0.043968, 0.044591, 0.044854, 0.045074, 0.045121, 0.045197, 0.045208", \
+            "0.043885, 0.044620, 0.044910, 0.045080, 0.045189, 0.045261, 0.045248", \
+            "0.043932, 0.044468, 0.044774, 0.044904, 0.045013, 0.045181, 0.045081", \
+            "0.043837, 0.044513, 0.044742, 0.045118, 0.045091, 0.045248, 0.045279", \
+            "0.043658, 0.044220, 0.044389, 0.044589, 0.044753, 0.044967, 0.044919", \
+            "0.043322, 0.043898, 0.044336, 0.044504, 0.044382, 0.044682, 0.044727", \
+            "0.043366, 0.044086, 0.044289, 0.044450, 0.044427, 0.044609, 0.044643");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.043917, 0.044661, 0.044897, 0.045083, 0.045200, 0.045264, 0.045297", \
-            "0.043973, 0.044718, 0.044952, 0.045137, 0.045256, 0.045320, 0.045353", \
-            "0.044056, 0.044801, 0.045035, 0.045219, 0.045338, 0.045403, 0.045435", \
-            "0.044224, 0.044967, 0.045201, 0.045385, 0.045504, 0.045569, 0.045601", \
-            "0.044442, 0.045179, 0.045411, 0.045595, 0.045715, 0.045780, 0.045813", \
-            "0.044688, 0.045419, 0.045649, 0.045833, 0.045953, 0.046020, 0.046054", \
-            "0.046380, 0.047152, 0.047389, 0.047576, 0.047698, 0.047765, 0.047800");
+          values ("0.044006, 0.044640, 0.044915, 0.045139, 0.045192, 0.045268, 0.045271", \
+            "0.043999, 0.044746, 0.045045, 0.045221, 0.045335, 0.045407, 0.045381", \
+            "0.044156, 0.044705, 0.045027, 0.045152, 0.045261, 0.045441, 0.045330", \
+            "0.044302, 0.044983, 0.045218, 0.045598, 0.045568, 0.045739, 0.045768", \
+            "0.044527, 0.045101, 0.045273, 0.045479, 0.045635, 0.045852, 0.045811", \
+            "0.044766, 0.045338, 0.045770, 0.045959, 0.045842, 0.046140, 0.046194", \
+            "0.046587, 0.047342, 0.047535, 0.047709, 0.047698, 0.047886, 0.047922");
         }
       }
     }
@@ -350,46 +350,46 @@ library (vulpes_shift_fast_1p32V_m40C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.3077, 0.3658, 0.3973, 0.4480, 0.5323, 0.6728, 0.9069", \
-            "0.3393, 0.3973, 0.4288, 0.4795, 0.5638, 0.7043, 0.9384", \
-            "0.3604, 0.4184, 0.4499, 0.5006, 0.5850, 0.7254, 0.9596", \
-            "0.3903, 0.4483, 0.4798, 0.5305, 0.6148, 0.7553, 0.9894", \
-            "0.4289, 0.4869, 0.5184, 0.5691, 0.6535, 0.7939, 1.0281", \
-            "0.4783, 0.5364, 0.5679, 0.6186, 0.7030, 0.8434, 1.0775", \
-            "0.5475, 0.6056, 0.6371, 0.6878, 0.7721, 0.9126, 1.1467");
+          values ("0.3078, 0.3660, 0.3975, 0.4481, 0.5327, 0.6730, 0.9073", \
+            "0.3393, 0.3975, 0.4288, 0.4794, 0.5637, 0.7046, 0.9387", \
+            "0.3601, 0.4185, 0.4501, 0.5007, 0.5850, 0.7253, 0.9598", \
+            "0.3904, 0.4485, 0.4799, 0.5301, 0.6151, 0.7550, 0.9890", \
+            "0.4291, 0.4870, 0.5187, 0.5693, 0.6540, 0.7939, 1.0280", \
+            "0.4780, 0.5365, 0.5678, 0.6185, 0.7032, 0.8438, 1.0774", \
+            "0.5470, 0.6051, 0.6368, 0.6875, 0.7718, 0.9124, 1.1466");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0227, 0.0819, 0.1236, 0.1951, 0.3173, 0.5228, 0.8659", \
-            "0.0227, 0.0819, 0.1236, 0.1951, 0.3173, 0.5228, 0.8659", \
-            "0.0228, 0.0819, 0.1236, 0.1951, 0.3174, 0.5228, 0.8659", \
-            "0.0228, 0.0819, 0.1236, 0.1951, 0.3174, 0.5228, 0.8659", \
-            "0.0228, 0.0819, 0.1236, 0.1951, 0.3173, 0.5228, 0.8659", \
-            "0.0229, 0.0819, 0.1236, 0.1951, 0.3174, 0.5228, 0.8659", \
-            "0.0228, 0.0819, 0.1237, 0.1951, 0.3174, 0.5228, 0.8659");
+          values ("0.0237, 0.0819, 0.1237, 0.1952, 0.3174, 0.5228, 0.8665", \
+            "0.0239, 0.0820, 0.1241, 0.1952, 0.3174, 0.5230, 0.8664", \
+            "0.0237, 0.0825, 0.1237, 0.1952, 0.3173, 0.5228, 0.8661", \
+            "0.0240, 0.0825, 0.1241, 0.1951, 0.3174, 0.5229, 0.8664", \
+            "0.0240, 0.0823, 0.1240, 0.1954, 0.3174, 0.5231, 0.8661", \
+            "0.0240, 0.0826, 0.1240, 0.1953, 0.3175, 0.5231, 0.8660", \
+            "0.0229, 0.0825, 0.1240, 0.1954, 0.3175, 0.5232, 0.8665");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.2042, 0.2539, 0.2821, 0.3249, 0.3900, 0.4954, 0.6707", \
-            "0.2356, 0.2853, 0.3135, 0.3563, 0.4214, 0.5268, 0.7021", \
-            "0.2566, 0.3062, 0.3345, 0.3773, 0.4423, 0.5477, 0.7230", \
-            "0.2861, 0.3358, 0.3641, 0.4068, 0.4719, 0.5773, 0.7526", \
-            "0.3245, 0.3743, 0.4025, 0.4452, 0.5102, 0.6156, 0.7909", \
-            "0.3742, 0.4241, 0.4524, 0.4950, 0.5599, 0.6653, 0.8406", \
-            "0.4442, 0.4941, 0.5225, 0.5651, 0.6300, 0.7354, 0.9107");
+          values ("0.2044, 0.2540, 0.2823, 0.3250, 0.3903, 0.4956, 0.6709", \
+            "0.2357, 0.2854, 0.3135, 0.3562, 0.4212, 0.5268, 0.7024", \
+            "0.2565, 0.3063, 0.3347, 0.3772, 0.4424, 0.5476, 0.7231", \
+            "0.2861, 0.3360, 0.3642, 0.4064, 0.4722, 0.5771, 0.7522", \
+            "0.3246, 0.3744, 0.4027, 0.4453, 0.5106, 0.6155, 0.7908", \
+            "0.3740, 0.4243, 0.4522, 0.4948, 0.5601, 0.6655, 0.8404", \
+            "0.4438, 0.4937, 0.5221, 0.5647, 0.6295, 0.7353, 0.9105");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0166, 0.0670, 0.0996, 0.1494, 0.2319, 0.3732, 0.6155", \
-            "0.0167, 0.0670, 0.0996, 0.1494, 0.2319, 0.3732, 0.6155", \
-            "0.0167, 0.0670, 0.0996, 0.1494, 0.2318, 0.3732, 0.6155", \
-            "0.0166, 0.0670, 0.0996, 0.1493, 0.2318, 0.3731, 0.6155", \
-            "0.0167, 0.0670, 0.0995, 0.1492, 0.2317, 0.3731, 0.6155", \
-            "0.0166, 0.0672, 0.0996, 0.1491, 0.2315, 0.3730, 0.6154", \
-            "0.0168, 0.0673, 0.0997, 0.1492, 0.2315, 0.3730, 0.6154");
+          values ("0.0167, 0.0670, 0.0997, 0.1495, 0.2324, 0.3732, 0.6162", \
+            "0.0169, 0.0670, 0.0997, 0.1495, 0.2319, 0.3738, 0.6164", \
+            "0.0167, 0.0672, 0.0997, 0.1495, 0.2320, 0.3732, 0.6160", \
+            "0.0170, 0.0672, 0.0996, 0.1494, 0.2319, 0.3736, 0.6155", \
+            "0.0170, 0.0672, 0.0996, 0.1496, 0.2318, 0.3732, 0.6164", \
+            "0.0170, 0.0674, 0.0996, 0.1492, 0.2321, 0.3736, 0.6156", \
+            "0.0174, 0.0674, 0.0998, 0.1493, 0.2321, 0.3745, 0.6162");
         }
       }
     }
@@ -432,9 +432,9 @@ library (vulpes_shift_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.003958;
-      rise_capacitance : 0.003956;
-      fall_capacitance : 0.003961;
+      capacitance : 0.003935;
+      rise_capacitance : 0.003939;
+      fall_capacitance : 0.003932;
     }
     pin (ISO) {
       direction : "input";
@@ -442,9 +442,9 @@ library (vulpes_shift_fast_1p32V_m40C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.002440;
-      rise_capacitance : 0.002440;
-      fall_capacitance : 0.002441;
+      capacitance : 0.002428;
+      rise_capacitance : 0.002430;
+      fall_capacitance : 0.002427;
     }
     pin (X) {
       direction : "output";
@@ -460,46 +460,46 @@ library (vulpes_shift_fast_1p32V_m40C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0527, 0.0962, 0.1225, 0.1655, 0.2374, 0.3569, 0.5560", \
-            "0.0787, 0.1233, 0.1498, 0.1930, 0.2649, 0.3845, 0.5836", \
-            "0.0953, 0.1413, 0.1678, 0.2111, 0.2831, 0.4027, 0.6019", \
-            "0.1193, 0.1681, 0.1947, 0.2379, 0.3100, 0.4298, 0.6290", \
-            "0.1532, 0.2080, 0.2349, 0.2781, 0.3500, 0.4697, 0.6691", \
-            "0.2006, 0.2656, 0.2942, 0.3383, 0.4109, 0.5310, 0.7303", \
-            "0.2673, 0.3472, 0.3808, 0.4279, 0.5029, 0.6260, 0.8281");
+          values ("0.0528, 0.0963, 0.1227, 0.1657, 0.2376, 0.3570, 0.5564", \
+            "0.0784, 0.1231, 0.1496, 0.1927, 0.2647, 0.3843, 0.5836", \
+            "0.0949, 0.1409, 0.1674, 0.2107, 0.2827, 0.4024, 0.6017", \
+            "0.1188, 0.1677, 0.1943, 0.2375, 0.3096, 0.4294, 0.6288", \
+            "0.1525, 0.2074, 0.2343, 0.2775, 0.3494, 0.4692, 0.6685", \
+            "0.2002, 0.2653, 0.2939, 0.3380, 0.4106, 0.5308, 0.7302", \
+            "0.2670, 0.3470, 0.3806, 0.4279, 0.5028, 0.6260, 0.8281");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0151, 0.0664, 0.1037, 0.1660, 0.2711, 0.4463, 0.7385", \
-            "0.0181, 0.0674, 0.1044, 0.1665, 0.2713, 0.4464, 0.7385", \
-            "0.0208, 0.0685, 0.1050, 0.1670, 0.2717, 0.4467, 0.7386", \
-            "0.0254, 0.0706, 0.1062, 0.1677, 0.2723, 0.4473, 0.7391", \
-            "0.0323, 0.0758, 0.1093, 0.1693, 0.2731, 0.4479, 0.7397", \
-            "0.0432, 0.0876, 0.1183, 0.1753, 0.2771, 0.4504, 0.7411", \
-            "0.0605, 0.1104, 0.1384, 0.1912, 0.2897, 0.4613, 0.7497");
+          values ("0.0153, 0.0666, 0.1040, 0.1668, 0.2718, 0.4474, 0.7388", \
+            "0.0181, 0.0675, 0.1047, 0.1672, 0.2721, 0.4475, 0.7390", \
+            "0.0212, 0.0690, 0.1054, 0.1675, 0.2722, 0.4473, 0.7391", \
+            "0.0258, 0.0712, 0.1067, 0.1683, 0.2724, 0.4482, 0.7394", \
+            "0.0331, 0.0763, 0.1097, 0.1698, 0.2744, 0.4487, 0.7405", \
+            "0.0440, 0.0884, 0.1189, 0.1761, 0.2782, 0.4515, 0.7417", \
+            "0.0621, 0.1112, 0.1394, 0.1917, 0.2911, 0.4616, 0.7504");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0438, 0.0803, 0.1028, 0.1396, 0.2010, 0.3034, 0.4739", \
-            "0.0694, 0.1076, 0.1302, 0.1672, 0.2287, 0.3310, 0.5015", \
-            "0.0845, 0.1245, 0.1472, 0.1842, 0.2458, 0.3482, 0.5187", \
-            "0.1049, 0.1481, 0.1710, 0.2080, 0.2697, 0.3721, 0.5427", \
-            "0.1305, 0.1797, 0.2033, 0.2405, 0.3021, 0.4045, 0.5751", \
-            "0.1601, 0.2191, 0.2448, 0.2833, 0.3459, 0.4489, 0.6195", \
-            "0.1898, 0.2629, 0.2935, 0.3359, 0.4013, 0.5076, 0.6815");
+          values ("0.0439, 0.0804, 0.1028, 0.1397, 0.2011, 0.3035, 0.4740", \
+            "0.0693, 0.1075, 0.1301, 0.1670, 0.2286, 0.3309, 0.5014", \
+            "0.0845, 0.1244, 0.1471, 0.1841, 0.2458, 0.3481, 0.5186", \
+            "0.1047, 0.1478, 0.1707, 0.2077, 0.2693, 0.3718, 0.5423", \
+            "0.1299, 0.1793, 0.2029, 0.2400, 0.3017, 0.4041, 0.5746", \
+            "0.1599, 0.2188, 0.2445, 0.2830, 0.3455, 0.4485, 0.6191", \
+            "0.1892, 0.2627, 0.2933, 0.3357, 0.4012, 0.5074, 0.6813");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0118, 0.0537, 0.0841, 0.1348, 0.2201, 0.3624, 0.5996", \
-            "0.0148, 0.0548, 0.0848, 0.1352, 0.2203, 0.3625, 0.5996", \
-            "0.0175, 0.0562, 0.0857, 0.1358, 0.2207, 0.3627, 0.5997", \
-            "0.0220, 0.0588, 0.0873, 0.1368, 0.2215, 0.3633, 0.6001", \
-            "0.0291, 0.0646, 0.0913, 0.1391, 0.2227, 0.3642, 0.6009", \
-            "0.0400, 0.0767, 0.1012, 0.1465, 0.2278, 0.3675, 0.6028", \
-            "0.0572, 0.0988, 0.1217, 0.1637, 0.2422, 0.3802, 0.6131");
+          values ("0.0117, 0.0537, 0.0842, 0.1349, 0.2202, 0.3626, 0.5998", \
+            "0.0150, 0.0549, 0.0849, 0.1353, 0.2204, 0.3627, 0.5998", \
+            "0.0179, 0.0564, 0.0857, 0.1360, 0.2208, 0.3630, 0.5999", \
+            "0.0226, 0.0589, 0.0875, 0.1369, 0.2215, 0.3636, 0.6004", \
+            "0.0297, 0.0650, 0.0916, 0.1392, 0.2228, 0.3645, 0.6012", \
+            "0.0415, 0.0771, 0.1015, 0.1468, 0.2280, 0.3677, 0.6030", \
+            "0.0589, 0.0999, 0.1224, 0.1640, 0.2426, 0.3805, 0.6134");
         }
       }
       internal_power () {
@@ -508,24 +508,24 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.006550, 0.007138, 0.007234, 0.007297, 0.007336, 0.007359, 0.007373", \
-            "0.006507, 0.006856, 0.006976, 0.007079, 0.007155, 0.007205, 0.007237", \
-            "0.006959, 0.007147, 0.007260, 0.007369, 0.007459, 0.007524, 0.007567", \
-            "0.008186, 0.008130, 0.008217, 0.008317, 0.008414, 0.008494, 0.008551", \
-            "0.011090, 0.010655, 0.010691, 0.010760, 0.010846, 0.010930, 0.010999", \
-            "0.017478, 0.016420, 0.016364, 0.016363, 0.016404, 0.016469, 0.016537", \
-            "0.030885, 0.028808, 0.028592, 0.028452, 0.028385, 0.028379, 0.028411");
+          values ("0.006549, 0.007136, 0.007233, 0.007297, 0.007336, 0.007360, 0.007373", \
+            "0.006576, 0.006916, 0.007034, 0.007134, 0.007209, 0.007260, 0.007292", \
+            "0.007091, 0.007263, 0.007370, 0.007474, 0.007562, 0.007626, 0.007670", \
+            "0.008289, 0.008222, 0.008305, 0.008403, 0.008497, 0.008576, 0.008633", \
+            "0.011189, 0.010733, 0.010757, 0.010814, 0.010889, 0.010966, 0.011030", \
+            "0.017531, 0.016467, 0.016405, 0.016397, 0.016432, 0.016492, 0.016557", \
+            "0.030935, 0.028861, 0.028640, 0.028493, 0.028419, 0.028406, 0.028433");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.012472, 0.013179, 0.013251, 0.013295, 0.013321, 0.013336, 0.013345", \
-            "0.012324, 0.012865, 0.012990, 0.013084, 0.013150, 0.013191, 0.013217", \
-            "0.012786, 0.013176, 0.013309, 0.013421, 0.013506, 0.013563, 0.013600", \
-            "0.014071, 0.014215, 0.014337, 0.014457, 0.014559, 0.014635, 0.014686", \
-            "0.017087, 0.016828, 0.016911, 0.017015, 0.017121, 0.017211, 0.017279", \
-            "0.023624, 0.022684, 0.022685, 0.022735, 0.022815, 0.022902, 0.022979", \
-            "0.037182, 0.035141, 0.034984, 0.034910, 0.034903, 0.034942, 0.035000");
+          values ("0.012463, 0.013178, 0.013251, 0.013296, 0.013323, 0.013338, 0.013347", \
+            "0.012480, 0.012961, 0.013077, 0.013165, 0.013226, 0.013265, 0.013289", \
+            "0.012930, 0.013298, 0.013425, 0.013534, 0.013616, 0.013673, 0.013709", \
+            "0.014316, 0.014379, 0.014479, 0.014582, 0.014672, 0.014741, 0.014788", \
+            "0.017194, 0.016906, 0.016977, 0.017071, 0.017169, 0.017254, 0.017319", \
+            "0.023763, 0.022792, 0.022772, 0.022801, 0.022863, 0.022937, 0.023006", \
+            "0.037283, 0.035243, 0.035069, 0.034975, 0.034951, 0.034976, 0.035025");
         }
       }
       timing () {
@@ -535,46 +535,46 @@ library (vulpes_shift_fast_1p32V_m40C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0984, 0.1420, 0.1683, 0.2114, 0.2832, 0.4027, 0.6019", \
-            "0.1310, 0.1747, 0.2010, 0.2441, 0.3159, 0.4355, 0.6346", \
-            "0.1533, 0.1971, 0.2235, 0.2666, 0.3384, 0.4580, 0.6571", \
-            "0.1859, 0.2301, 0.2565, 0.2996, 0.3715, 0.4910, 0.6902", \
-            "0.2317, 0.2768, 0.3033, 0.3464, 0.4183, 0.5378, 0.7370", \
-            "0.2952, 0.3420, 0.3687, 0.4119, 0.4838, 0.6034, 0.8025", \
-            "0.3832, 0.4334, 0.4603, 0.5037, 0.5757, 0.6952, 0.8944");
+          values ("0.0985, 0.1422, 0.1685, 0.2116, 0.2834, 0.4030, 0.6021", \
+            "0.1308, 0.1745, 0.2009, 0.2439, 0.3158, 0.4354, 0.6346", \
+            "0.1531, 0.1970, 0.2233, 0.2664, 0.3382, 0.4578, 0.6569", \
+            "0.1855, 0.2298, 0.2562, 0.2993, 0.3712, 0.4907, 0.6898", \
+            "0.2310, 0.2762, 0.3028, 0.3459, 0.4178, 0.5373, 0.7366", \
+            "0.2948, 0.3417, 0.3684, 0.4116, 0.4834, 0.6032, 0.8022", \
+            "0.3829, 0.4331, 0.4601, 0.5035, 0.5754, 0.6951, 0.8942");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0158, 0.0665, 0.1037, 0.1661, 0.2711, 0.4463, 0.7385", \
-            "0.0159, 0.0665, 0.1037, 0.1661, 0.2711, 0.4463, 0.7385", \
-            "0.0161, 0.0667, 0.1038, 0.1661, 0.2711, 0.4463, 0.7385", \
-            "0.0168, 0.0670, 0.1039, 0.1662, 0.2711, 0.4463, 0.7385", \
-            "0.0180, 0.0676, 0.1043, 0.1663, 0.2712, 0.4463, 0.7385", \
-            "0.0201, 0.0688, 0.1051, 0.1668, 0.2713, 0.4464, 0.7385", \
-            "0.0237, 0.0711, 0.1066, 0.1676, 0.2718, 0.4466, 0.7385");
+          values ("0.0155, 0.0670, 0.1040, 0.1663, 0.2720, 0.4465, 0.7392", \
+            "0.0157, 0.0669, 0.1039, 0.1668, 0.2722, 0.4474, 0.7391", \
+            "0.0161, 0.0672, 0.1041, 0.1664, 0.2714, 0.4471, 0.7392", \
+            "0.0168, 0.0672, 0.1043, 0.1669, 0.2713, 0.4465, 0.7389", \
+            "0.0182, 0.0680, 0.1047, 0.1671, 0.2716, 0.4474, 0.7391", \
+            "0.0205, 0.0692, 0.1053, 0.1670, 0.2725, 0.4469, 0.7392", \
+            "0.0243, 0.0716, 0.1069, 0.1678, 0.2730, 0.4471, 0.7393");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0783, 0.1154, 0.1380, 0.1749, 0.2365, 0.3389, 0.5094", \
-            "0.1083, 0.1455, 0.1681, 0.2050, 0.2666, 0.3690, 0.5396", \
-            "0.1275, 0.1650, 0.1876, 0.2245, 0.2861, 0.3885, 0.5591", \
-            "0.1551, 0.1929, 0.2156, 0.2525, 0.3141, 0.4165, 0.5871", \
-            "0.1918, 0.2306, 0.2533, 0.2903, 0.3519, 0.4543, 0.6249", \
-            "0.2372, 0.2778, 0.3007, 0.3378, 0.3994, 0.5018, 0.6723", \
-            "0.2884, 0.3322, 0.3553, 0.3926, 0.4543, 0.5567, 0.7272");
+          values ("0.0784, 0.1156, 0.1382, 0.1751, 0.2366, 0.3390, 0.5096", \
+            "0.1081, 0.1453, 0.1679, 0.2048, 0.2664, 0.3688, 0.5394", \
+            "0.1272, 0.1647, 0.1872, 0.2242, 0.2857, 0.3882, 0.5587", \
+            "0.1547, 0.1925, 0.2151, 0.2521, 0.3136, 0.4161, 0.5867", \
+            "0.1913, 0.2301, 0.2527, 0.2897, 0.3513, 0.4537, 0.6243", \
+            "0.2370, 0.2774, 0.3003, 0.3373, 0.3989, 0.5013, 0.6719", \
+            "0.2880, 0.3319, 0.3550, 0.3923, 0.4540, 0.5564, 0.7269");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0126, 0.0541, 0.0844, 0.1351, 0.2203, 0.3626, 0.5997", \
-            "0.0129, 0.0542, 0.0845, 0.1351, 0.2204, 0.3626, 0.5997", \
-            "0.0131, 0.0543, 0.0845, 0.1351, 0.2204, 0.3626, 0.5997", \
-            "0.0138, 0.0545, 0.0846, 0.1352, 0.2204, 0.3626, 0.5997", \
-            "0.0155, 0.0552, 0.0850, 0.1354, 0.2204, 0.3626, 0.5997", \
-            "0.0181, 0.0566, 0.0859, 0.1359, 0.2207, 0.3627, 0.5998", \
-            "0.0224, 0.0591, 0.0877, 0.1370, 0.2214, 0.3630, 0.5999");
+          values ("0.0125, 0.0543, 0.0845, 0.1352, 0.2205, 0.3628, 0.6000", \
+            "0.0126, 0.0544, 0.0846, 0.1352, 0.2204, 0.3628, 0.5999", \
+            "0.0132, 0.0544, 0.0846, 0.1352, 0.2204, 0.3628, 0.6000", \
+            "0.0141, 0.0548, 0.0848, 0.1353, 0.2205, 0.3628, 0.5999", \
+            "0.0158, 0.0552, 0.0852, 0.1355, 0.2206, 0.3628, 0.5999", \
+            "0.0184, 0.0567, 0.0861, 0.1359, 0.2207, 0.3629, 0.6000", \
+            "0.0228, 0.0594, 0.0878, 0.1371, 0.2214, 0.3633, 0.6002");
         }
       }
       internal_power () {
@@ -583,24 +583,24 @@ library (vulpes_shift_fast_1p32V_m40C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.016548, 0.017121, 0.017226, 0.017295, 0.017337, 0.017360, 0.017373", \
-            "0.016319, 0.016860, 0.016969, 0.017046, 0.017094, 0.017122, 0.017139", \
-            "0.016444, 0.016952, 0.017065, 0.017148, 0.017203, 0.017236, 0.017255", \
-            "0.016931, 0.017384, 0.017502, 0.017594, 0.017658, 0.017698, 0.017723", \
-            "0.018222, 0.018588, 0.018709, 0.018810, 0.018886, 0.018936, 0.018968", \
-            "0.021222, 0.021458, 0.021574, 0.021683, 0.021771, 0.021833, 0.021874", \
-            "0.027784, 0.027851, 0.027953, 0.028061, 0.028159, 0.028235, 0.028288");
+          values ("0.016545, 0.017122, 0.017227, 0.017297, 0.017338, 0.017361, 0.017374", \
+            "0.016362, 0.016896, 0.017005, 0.017081, 0.017130, 0.017159, 0.017175", \
+            "0.016543, 0.017048, 0.017161, 0.017244, 0.017299, 0.017333, 0.017352", \
+            "0.017021, 0.017463, 0.017579, 0.017670, 0.017734, 0.017776, 0.017801", \
+            "0.018317, 0.018667, 0.018784, 0.018883, 0.018958, 0.019008, 0.019040", \
+            "0.021310, 0.021534, 0.021646, 0.021752, 0.021837, 0.021899, 0.021940", \
+            "0.027854, 0.027911, 0.028011, 0.028117, 0.028213, 0.028289, 0.028342");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.015070, 0.015747, 0.015837, 0.015898, 0.015936, 0.015959, 0.015973", \
-            "0.014777, 0.015417, 0.015521, 0.015592, 0.015638, 0.015667, 0.015684", \
-            "0.014873, 0.015482, 0.015595, 0.015675, 0.015729, 0.015763, 0.015784", \
-            "0.015358, 0.015911, 0.016034, 0.016128, 0.016193, 0.016235, 0.016261", \
-            "0.016706, 0.017162, 0.017293, 0.017401, 0.017481, 0.017535, 0.017569", \
-            "0.019860, 0.020159, 0.020290, 0.020408, 0.020503, 0.020571, 0.020616", \
-            "0.026682, 0.026758, 0.026873, 0.026992, 0.027098, 0.027180, 0.027238");
+          values ("0.015071, 0.015744, 0.015834, 0.015894, 0.015932, 0.015955, 0.015969", \
+            "0.014879, 0.015501, 0.015603, 0.015674, 0.015720, 0.015749, 0.015767", \
+            "0.015072, 0.015659, 0.015768, 0.015848, 0.015901, 0.015936, 0.015957", \
+            "0.015524, 0.016048, 0.016166, 0.016256, 0.016320, 0.016361, 0.016387", \
+            "0.016950, 0.017382, 0.017508, 0.017613, 0.017692, 0.017745, 0.017780", \
+            "0.020174, 0.020390, 0.020501, 0.020605, 0.020690, 0.020752, 0.020793", \
+            "0.026846, 0.026892, 0.026996, 0.027107, 0.027207, 0.027285, 0.027341");
         }
       }
     }

@@ -128,20 +128,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0627, -0.1260, -0.1847, -0.2422, -0.2891", \
-            "-0.0332, -0.0918, -0.1641, -0.2569, -0.3340", \
-            "0.0586, 0.0020, -0.0478, -0.1113, -0.2266", \
-            "0.2676, 0.2207, 0.2268, 0.2308, 0.1331", \
-            "0.6143, 0.5889, 0.6731, 0.7894, 0.7152");
+          values ("-0.0636, -0.1252, -0.1837, -0.2414, -0.2891", \
+            "-0.0342, -0.0919, -0.1623, -0.2560, -0.3340", \
+            "0.0587, 0.0010, -0.0459, -0.1114, -0.2256", \
+            "0.2706, 0.2207, 0.2249, 0.2288, 0.1313", \
+            "0.6152, 0.5897, 0.6787, 0.7912, 0.7151");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0647, -0.1272, -0.1869, -0.2435, -0.2914", \
-            "-0.0439, -0.1039, -0.1777, -0.2684, -0.3436", \
-            "0.0290, -0.0296, -0.0824, -0.1441, -0.2543", \
-            "0.1941, 0.1453, 0.1412, 0.1515, 0.0639", \
-            "0.4713, 0.4410, 0.5091, 0.6301, 0.5744");
+          values ("-0.0647, -0.1275, -0.1870, -0.2436, -0.2904", \
+            "-0.0448, -0.1035, -0.1767, -0.2684, -0.3425", \
+            "0.0281, -0.0305, -0.0815, -0.1454, -0.2556", \
+            "0.1962, 0.1472, 0.1410, 0.1509, 0.0614", \
+            "0.4744, 0.4394, 0.5130, 0.6319, 0.5733");
         }
       }
       timing () {
@@ -150,20 +150,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0878, 0.1625, 0.2416, 0.3197, 0.3796", \
-            "0.1377, 0.2184, 0.3179, 0.4333, 0.5173", \
-            "0.1977, 0.2784, 0.3962, 0.5496, 0.6892", \
-            "0.3431, 0.4304, 0.5881, 0.7815, 0.9571", \
-            "0.5922, 0.6952, 0.9095, 1.1820, 1.3606");
+          values ("0.0888, 0.1622, 0.2407, 0.3188, 0.3784", \
+            "0.1386, 0.2181, 0.3180, 0.4336, 0.5174", \
+            "0.1982, 0.2782, 0.3962, 0.5497, 0.6892", \
+            "0.3440, 0.4399, 0.5869, 0.7804, 0.9549", \
+            "0.5923, 0.7018, 0.9034, 1.1780, 1.3605");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0887, 0.1644, 0.2433, 0.3215, 0.3812", \
-            "0.1458, 0.2272, 0.3276, 0.4425, 0.5271", \
-            "0.2244, 0.3064, 0.4257, 0.5784, 0.7162", \
-            "0.4118, 0.5006, 0.6638, 0.8567, 1.0215", \
-            "0.7292, 0.8352, 1.0591, 1.3305, 1.4933");
+          values ("0.0894, 0.1626, 0.2423, 0.3204, 0.3810", \
+            "0.1463, 0.2265, 0.3275, 0.4429, 0.5266", \
+            "0.2248, 0.3062, 0.4247, 0.5787, 0.7165", \
+            "0.4116, 0.5104, 0.6640, 0.8554, 1.0208", \
+            "0.7327, 0.8412, 1.0558, 1.3304, 1.4907");
         }
       }
     }
@@ -173,7 +173,7 @@ library (vulpes_shift_typ_1p20V_25C) {
       related_ground_pin : "VSS";
       max_transition : 2.5074;
       capacitance : 0.001726;
-      rise_capacitance : 0.001963;
+      rise_capacitance : 0.001962;
       fall_capacitance : 0.001490;
       timing () {
         related_pin : "CLK";
@@ -181,20 +181,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0636, -0.1260, -0.1856, -0.2422, -0.2901", \
-            "-0.0353, -0.0954, -0.1692, -0.2599, -0.3350", \
-            "0.0546, -0.0040, -0.0568, -0.1186, -0.2289", \
-            "0.2566, 0.2077, 0.2037, 0.2140, 0.1263", \
-            "0.5953, 0.5649, 0.6330, 0.7540, 0.6983");
+          values ("-0.0636, -0.1262, -0.1857, -0.2423, -0.2890", \
+            "-0.0362, -0.0950, -0.1682, -0.2599, -0.3340", \
+            "0.0536, -0.0049, -0.0558, -0.1198, -0.2301", \
+            "0.2586, 0.2095, 0.2034, 0.2134, 0.1238", \
+            "0.5983, 0.5633, 0.6369, 0.7559, 0.6972");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("-0.0638, -0.1272, -0.1860, -0.2435, -0.2904", \
-            "-0.0419, -0.1004, -0.1727, -0.2654, -0.3426", \
-            "0.0330, -0.0236, -0.0734, -0.1368, -0.2520", \
-            "0.2051, 0.1583, 0.1644, 0.1683, 0.0707", \
-            "0.4904, 0.4649, 0.5492, 0.6655, 0.5912");
+          values ("-0.0647, -0.1264, -0.1850, -0.2427, -0.2905", \
+            "-0.0428, -0.1004, -0.1707, -0.2645, -0.3426", \
+            "0.0331, -0.0246, -0.0715, -0.1369, -0.2510", \
+            "0.2082, 0.1583, 0.1625, 0.1663, 0.0688", \
+            "0.4914, 0.4659, 0.5549, 0.6673, 0.5912");
         }
       }
       timing () {
@@ -203,20 +203,20 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0878, 0.1633, 0.2421, 0.3202, 0.3799", \
-            "0.1378, 0.2191, 0.3194, 0.4341, 0.5186", \
-            "0.1995, 0.2814, 0.4007, 0.5534, 0.6910", \
-            "0.3502, 0.4390, 0.6022, 0.7951, 0.9599", \
-            "0.6063, 0.7123, 0.9362, 1.2076, 1.3703");
+          values ("0.0885, 0.1615, 0.2412, 0.3193, 0.3800", \
+            "0.1383, 0.2184, 0.3194, 0.4348, 0.5180", \
+            "0.1998, 0.2812, 0.3997, 0.5536, 0.6913", \
+            "0.3500, 0.4489, 0.6024, 0.7938, 0.9593", \
+            "0.6098, 0.7183, 0.9329, 1.2076, 1.3678");
         }
         fall_constraint (vs_constraint_5x5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0887, 0.1636, 0.2428, 0.3210, 0.3809", \
-            "0.1457, 0.2264, 0.3261, 0.4417, 0.5258", \
-            "0.2227, 0.3034, 0.4211, 0.5746, 0.7143", \
-            "0.4047, 0.4921, 0.6497, 0.8431, 1.0187", \
-            "0.7152, 0.8182, 1.0325, 1.3050, 1.4835");
+          values ("0.0897, 0.1633, 0.2418, 0.3200, 0.3795", \
+            "0.1466, 0.2261, 0.3260, 0.4418, 0.5260", \
+            "0.2232, 0.3032, 0.4212, 0.5747, 0.7143", \
+            "0.4056, 0.5014, 0.6485, 0.8419, 1.0166", \
+            "0.7152, 0.8247, 1.0263, 1.3009, 1.4834");
         }
       }
     }
@@ -226,18 +226,18 @@ library (vulpes_shift_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.015280;
-      rise_capacitance : 0.015437;
-      fall_capacitance : 0.015123;
+      capacitance : 0.015268;
+      rise_capacitance : 0.015435;
+      fall_capacitance : 0.015101;
       internal_power () {
         related_pg_pin : "VDD";
         rise_power (vs_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.029118, 0.028352, 0.028576, 0.029540, 0.031542, 0.034832, 0.040956");
+          values ("0.029166, 0.028381, 0.028684, 0.029587, 0.031606, 0.034953, 0.040957");
         }
         fall_power (vs_passive_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ("0.040224, 0.038891, 0.038509, 0.038415, 0.038991, 0.040972, 0.045937");
+          values ("0.040222, 0.038887, 0.038511, 0.038418, 0.039032, 0.041021, 0.046066");
         }
       }
       timing () {
@@ -245,11 +245,11 @@ library (vulpes_shift_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (vs_mpw_5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.2059, 0.2419, 0.3307, 0.4681, 0.6141");
+          values ("0.2060, 0.2412, 0.3307, 0.4681, 0.6145");
         }
         fall_constraint (vs_mpw_5) {
           index_1 ("0.0186, 0.174, 0.51636, 1.263, 2.5074");
-          values ("0.0811, 0.1751, 0.2543, 0.2655, 0.1224");
+          values ("0.0813, 0.1736, 0.2531, 0.2643, 0.1210");
         }
       }
     }
@@ -267,46 +267,46 @@ library (vulpes_shift_typ_1p20V_25C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.4665, 0.5566, 0.6056, 0.6851, 0.8179, 1.0393, 1.4083", \
-            "0.5062, 0.5962, 0.6453, 0.7248, 0.8576, 1.0790, 1.4480", \
-            "0.5359, 0.6259, 0.6749, 0.7545, 0.8872, 1.1086, 1.4776", \
-            "0.5816, 0.6716, 0.7207, 0.8002, 0.9330, 1.1543, 1.5233", \
-            "0.6462, 0.7362, 0.7852, 0.8648, 0.9976, 1.2189, 1.5880", \
-            "0.7302, 0.8201, 0.8692, 0.9488, 1.0816, 1.3030, 1.6720", \
-            "0.8386, 0.9282, 0.9772, 1.0569, 1.1897, 1.4110, 1.7800");
+          values ("0.4669, 0.5571, 0.6061, 0.6858, 0.8186, 1.0399, 1.4088", \
+            "0.5064, 0.5966, 0.6453, 0.7248, 0.8577, 1.0793, 1.4483", \
+            "0.5353, 0.6261, 0.6752, 0.7547, 0.8873, 1.1086, 1.4779", \
+            "0.5818, 0.6720, 0.7210, 0.8000, 0.9332, 1.1543, 1.5234", \
+            "0.6463, 0.7365, 0.7857, 0.8652, 0.9980, 1.2188, 1.5880", \
+            "0.7298, 0.8212, 0.8694, 0.9489, 1.0826, 1.3036, 1.6724", \
+            "0.8385, 0.9283, 0.9776, 1.0571, 1.1900, 1.4115, 1.7805");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0348, 0.1257, 0.1913, 0.3034, 0.4947, 0.8155, 1.3510", \
-            "0.0349, 0.1258, 0.1913, 0.3034, 0.4946, 0.8155, 1.3510", \
-            "0.0347, 0.1258, 0.1913, 0.3034, 0.4947, 0.8155, 1.3510", \
-            "0.0349, 0.1258, 0.1913, 0.3034, 0.4946, 0.8155, 1.3510", \
-            "0.0349, 0.1258, 0.1913, 0.3034, 0.4947, 0.8155, 1.3510", \
-            "0.0348, 0.1258, 0.1914, 0.3035, 0.4947, 0.8155, 1.3510", \
-            "0.0345, 0.1257, 0.1913, 0.3034, 0.4947, 0.8156, 1.3510");
+          values ("0.0374, 0.1260, 0.1916, 0.3034, 0.4947, 0.8158, 1.3514", \
+            "0.0358, 0.1261, 0.1915, 0.3036, 0.4947, 0.8155, 1.3513", \
+            "0.0369, 0.1267, 0.1914, 0.3038, 0.4947, 0.8156, 1.3512", \
+            "0.0357, 0.1267, 0.1916, 0.3037, 0.4949, 0.8155, 1.3512", \
+            "0.0368, 0.1264, 0.1917, 0.3035, 0.4946, 0.8157, 1.3511", \
+            "0.0367, 0.1266, 0.1918, 0.3039, 0.4952, 0.8157, 1.3512", \
+            "0.0357, 0.1265, 0.1915, 0.3039, 0.4952, 0.8161, 1.3512");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.3149, 0.3936, 0.4378, 0.5021, 0.5986, 0.7563, 1.0190", \
-            "0.3547, 0.4334, 0.4776, 0.5419, 0.6384, 0.7961, 1.0588", \
-            "0.3845, 0.4633, 0.5074, 0.5718, 0.6683, 0.8259, 1.0887", \
-            "0.4308, 0.5096, 0.5537, 0.6181, 0.7146, 0.8722, 1.1350", \
-            "0.4965, 0.5755, 0.6196, 0.6840, 0.7805, 0.9382, 1.2009", \
-            "0.5819, 0.6615, 0.7059, 0.7702, 0.8668, 1.0244, 1.2872", \
-            "0.6904, 0.7698, 0.8145, 0.8793, 0.9761, 1.1338, 1.3966");
+          values ("0.3153, 0.3940, 0.4381, 0.5026, 0.5992, 0.7569, 1.0195", \
+            "0.3548, 0.4337, 0.4775, 0.5418, 0.6384, 0.7964, 1.0591", \
+            "0.3843, 0.4634, 0.5076, 0.5718, 0.6683, 0.8258, 1.0889", \
+            "0.4310, 0.5098, 0.5539, 0.6177, 0.7147, 0.8721, 1.1350", \
+            "0.4969, 0.5756, 0.6199, 0.6842, 0.7809, 0.9379, 1.2008", \
+            "0.5818, 0.6624, 0.7059, 0.7703, 0.8675, 1.0252, 1.2875", \
+            "0.6903, 0.7698, 0.8146, 0.8795, 0.9762, 1.1343, 1.3969");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0261, 0.1033, 0.1500, 0.2200, 0.3379, 0.5438, 0.8982", \
-            "0.0260, 0.1033, 0.1500, 0.2200, 0.3379, 0.5438, 0.8982", \
-            "0.0260, 0.1033, 0.1500, 0.2200, 0.3379, 0.5438, 0.8982", \
-            "0.0261, 0.1033, 0.1500, 0.2200, 0.3379, 0.5438, 0.8982", \
-            "0.0261, 0.1035, 0.1501, 0.2200, 0.3379, 0.5438, 0.8982", \
-            "0.0263, 0.1041, 0.1506, 0.2203, 0.3380, 0.5438, 0.8982", \
-            "0.0262, 0.1045, 0.1514, 0.2213, 0.3387, 0.5441, 0.8982");
+          values ("0.0271, 0.1034, 0.1501, 0.2202, 0.3382, 0.5438, 0.8984", \
+            "0.0270, 0.1035, 0.1502, 0.2201, 0.3381, 0.5442, 0.8986", \
+            "0.0270, 0.1036, 0.1502, 0.2203, 0.3382, 0.5440, 0.8988", \
+            "0.0269, 0.1036, 0.1503, 0.2201, 0.3381, 0.5439, 0.8985", \
+            "0.0271, 0.1036, 0.1503, 0.2205, 0.3381, 0.5439, 0.8985", \
+            "0.0272, 0.1043, 0.1508, 0.2206, 0.3391, 0.5445, 0.8982", \
+            "0.0273, 0.1048, 0.1516, 0.2215, 0.3397, 0.5451, 0.8988");
         }
       }
       internal_power () {
@@ -315,24 +315,24 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.035586, 0.036339, 0.036530, 0.036682, 0.036780, 0.036824, 0.036813", \
-            "0.035576, 0.036329, 0.036521, 0.036673, 0.036771, 0.036817, 0.036811", \
-            "0.035562, 0.036315, 0.036506, 0.036658, 0.036756, 0.036803, 0.036803", \
-            "0.035529, 0.036282, 0.036473, 0.036625, 0.036722, 0.036771, 0.036779", \
-            "0.035441, 0.036193, 0.036384, 0.036535, 0.036632, 0.036682, 0.036699", \
-            "0.035181, 0.035930, 0.036120, 0.036270, 0.036367, 0.036419, 0.036441", \
-            "0.034923, 0.035678, 0.035865, 0.036014, 0.036112, 0.036159, 0.036182");
+          values ("0.035649, 0.036336, 0.036512, 0.036697, 0.036785, 0.036824, 0.036796", \
+            "0.035600, 0.036357, 0.036595, 0.036689, 0.036864, 0.036872, 0.036840", \
+            "0.035620, 0.036230, 0.036479, 0.036611, 0.036669, 0.036789, 0.036706", \
+            "0.035543, 0.036309, 0.036493, 0.036741, 0.036733, 0.036839, 0.036833", \
+            "0.035491, 0.036083, 0.036391, 0.036407, 0.036625, 0.036670, 0.036709", \
+            "0.035231, 0.035944, 0.036083, 0.036233, 0.036253, 0.036405, 0.036473", \
+            "0.035014, 0.035748, 0.035943, 0.036087, 0.036129, 0.036217, 0.036239");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.035596, 0.036360, 0.036557, 0.036713, 0.036812, 0.036855, 0.036843", \
-            "0.035614, 0.036379, 0.036577, 0.036733, 0.036831, 0.036877, 0.036870", \
-            "0.035653, 0.036418, 0.036616, 0.036771, 0.036870, 0.036917, 0.036914", \
-            "0.035750, 0.036516, 0.036713, 0.036868, 0.036967, 0.037015, 0.037020", \
-            "0.035944, 0.036709, 0.036906, 0.037061, 0.037160, 0.037209, 0.037225", \
-            "0.036140, 0.036897, 0.037093, 0.037248, 0.037347, 0.037400, 0.037421", \
-            "0.036556, 0.037322, 0.037514, 0.037668, 0.037769, 0.037818, 0.037841");
+          values ("0.035660, 0.036361, 0.036544, 0.036727, 0.036817, 0.036855, 0.036830", \
+            "0.035636, 0.036405, 0.036650, 0.036751, 0.036924, 0.036931, 0.036898", \
+            "0.035712, 0.036334, 0.036591, 0.036727, 0.036795, 0.036906, 0.036823", \
+            "0.035768, 0.036543, 0.036731, 0.036992, 0.036987, 0.037087, 0.037074", \
+            "0.035996, 0.036600, 0.036914, 0.036928, 0.037155, 0.037203, 0.037240", \
+            "0.036189, 0.036902, 0.037057, 0.037212, 0.037230, 0.037385, 0.037445", \
+            "0.036641, 0.037389, 0.037588, 0.037735, 0.037781, 0.037871, 0.037893");
         }
       }
     }
@@ -350,46 +350,46 @@ library (vulpes_shift_typ_1p20V_25C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.4658, 0.5534, 0.6022, 0.6817, 0.8145, 1.0359, 1.4049", \
-            "0.5057, 0.5933, 0.6420, 0.7215, 0.8543, 1.0757, 1.4447", \
-            "0.5355, 0.6231, 0.6719, 0.7514, 0.8842, 1.1055, 1.4745", \
-            "0.5818, 0.6694, 0.7182, 0.7977, 0.9305, 1.1518, 1.5209", \
-            "0.6476, 0.7352, 0.7840, 0.8635, 0.9963, 1.2177, 1.5867", \
-            "0.7336, 0.8212, 0.8699, 0.9494, 1.0822, 1.3036, 1.6726", \
-            "0.8421, 0.9298, 0.9786, 1.0581, 1.1909, 1.4122, 1.7812");
+          values ("0.4663, 0.5540, 0.6028, 0.6823, 0.8152, 1.0365, 1.4055", \
+            "0.5058, 0.5936, 0.6421, 0.7214, 0.8544, 1.0760, 1.4451", \
+            "0.5350, 0.6234, 0.6722, 0.7516, 0.8842, 1.1055, 1.4748", \
+            "0.5820, 0.6697, 0.7185, 0.7974, 0.9307, 1.1518, 1.5210", \
+            "0.6478, 0.7355, 0.7845, 0.8639, 0.9967, 1.2176, 1.5868", \
+            "0.7333, 0.8222, 0.8702, 0.9496, 1.0832, 1.3043, 1.6730", \
+            "0.8419, 0.9299, 0.9789, 1.0583, 1.1913, 1.4127, 1.7817");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0337, 0.1245, 0.1904, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0338, 0.1245, 0.1905, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0336, 0.1245, 0.1905, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0338, 0.1245, 0.1905, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0337, 0.1245, 0.1904, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0338, 0.1246, 0.1905, 0.3030, 0.4945, 0.8155, 1.3510", \
-            "0.0339, 0.1246, 0.1905, 0.3030, 0.4946, 0.8155, 1.3510");
+          values ("0.0365, 0.1249, 0.1906, 0.3031, 0.4945, 0.8157, 1.3513", \
+            "0.0347, 0.1250, 0.1905, 0.3031, 0.4946, 0.8155, 1.3513", \
+            "0.0360, 0.1250, 0.1906, 0.3033, 0.4946, 0.8156, 1.3513", \
+            "0.0348, 0.1251, 0.1909, 0.3032, 0.4947, 0.8155, 1.3512", \
+            "0.0355, 0.1252, 0.1909, 0.3031, 0.4945, 0.8157, 1.3511", \
+            "0.0352, 0.1253, 0.1909, 0.3035, 0.4950, 0.8157, 1.3512", \
+            "0.0347, 0.1256, 0.1907, 0.3035, 0.4950, 0.8160, 1.3512");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.3089, 0.3847, 0.4281, 0.4930, 0.5901, 0.7479, 1.0106", \
-            "0.3486, 0.4245, 0.4679, 0.5327, 0.6299, 0.7876, 1.0503", \
-            "0.3783, 0.4541, 0.4975, 0.5624, 0.6595, 0.8173, 1.0800", \
-            "0.4242, 0.5001, 0.5435, 0.6083, 0.7054, 0.8631, 1.1259", \
-            "0.4895, 0.5653, 0.6087, 0.6734, 0.7705, 0.9283, 1.1910", \
-            "0.5751, 0.6512, 0.6946, 0.7591, 0.8561, 1.0138, 1.2765", \
-            "0.6847, 0.7610, 0.8045, 0.8690, 0.9659, 1.1236, 1.3863");
+          values ("0.3093, 0.3851, 0.4285, 0.4935, 0.5908, 0.7485, 1.0110", \
+            "0.3488, 0.4247, 0.4678, 0.5325, 0.6298, 0.7878, 1.0506", \
+            "0.3781, 0.4543, 0.4977, 0.5625, 0.6596, 0.8172, 1.0802", \
+            "0.4246, 0.5003, 0.5437, 0.6079, 0.7056, 0.8631, 1.1259", \
+            "0.4899, 0.5655, 0.6090, 0.6737, 0.7710, 0.9281, 1.1910", \
+            "0.5750, 0.6521, 0.6946, 0.7591, 0.8568, 1.0146, 1.2770", \
+            "0.6847, 0.7610, 0.8047, 0.8691, 0.9660, 1.1240, 1.3867");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0248, 0.1010, 0.1490, 0.2205, 0.3392, 0.5444, 0.8982", \
-            "0.0246, 0.1010, 0.1490, 0.2205, 0.3392, 0.5444, 0.8982", \
-            "0.0248, 0.1010, 0.1490, 0.2205, 0.3392, 0.5444, 0.8982", \
-            "0.0246, 0.1010, 0.1490, 0.2205, 0.3392, 0.5444, 0.8982", \
-            "0.0246, 0.1010, 0.1489, 0.2203, 0.3390, 0.5444, 0.8982", \
-            "0.0247, 0.1011, 0.1487, 0.2200, 0.3387, 0.5443, 0.8982", \
-            "0.0249, 0.1015, 0.1489, 0.2200, 0.3385, 0.5441, 0.8982");
+          values ("0.0257, 0.1011, 0.1492, 0.2206, 0.3393, 0.5445, 0.8987", \
+            "0.0256, 0.1013, 0.1491, 0.2206, 0.3393, 0.5449, 0.8988", \
+            "0.0256, 0.1013, 0.1491, 0.2207, 0.3394, 0.5447, 0.8988", \
+            "0.0254, 0.1013, 0.1492, 0.2206, 0.3393, 0.5446, 0.8987", \
+            "0.0254, 0.1012, 0.1491, 0.2206, 0.3392, 0.5445, 0.8984", \
+            "0.0257, 0.1013, 0.1489, 0.2202, 0.3395, 0.5446, 0.8982", \
+            "0.0259, 0.1018, 0.1491, 0.2202, 0.3392, 0.5451, 0.8988");
         }
       }
     }
@@ -432,9 +432,9 @@ library (vulpes_shift_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.003774;
-      rise_capacitance : 0.003772;
-      fall_capacitance : 0.003776;
+      capacitance : 0.003761;
+      rise_capacitance : 0.003770;
+      fall_capacitance : 0.003753;
     }
     pin (ISO) {
       direction : "input";
@@ -442,9 +442,9 @@ library (vulpes_shift_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.002350;
-      rise_capacitance : 0.002350;
-      fall_capacitance : 0.002351;
+      capacitance : 0.002345;
+      rise_capacitance : 0.002347;
+      fall_capacitance : 0.002343;
     }
     pin (X) {
       direction : "output";
@@ -460,46 +460,46 @@ library (vulpes_shift_typ_1p20V_25C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0750, 0.1414, 0.1827, 0.2504, 0.3635, 0.5519, 0.8657", \
-            "0.1077, 0.1749, 0.2163, 0.2842, 0.3974, 0.5858, 0.8997", \
-            "0.1308, 0.1992, 0.2407, 0.3087, 0.4220, 0.6104, 0.9243", \
-            "0.1645, 0.2358, 0.2773, 0.3454, 0.4588, 0.6474, 0.9613", \
-            "0.2108, 0.2886, 0.3301, 0.3979, 0.5113, 0.7000, 1.0141", \
-            "0.2726, 0.3632, 0.4053, 0.4730, 0.5861, 0.7746, 1.0886", \
-            "0.3549, 0.4670, 0.5128, 0.5816, 0.6952, 0.8840, 1.1980");
+          values ("0.0753, 0.1417, 0.1829, 0.2507, 0.3639, 0.5523, 0.8660", \
+            "0.1076, 0.1748, 0.2163, 0.2841, 0.3973, 0.5857, 0.8996", \
+            "0.1303, 0.1987, 0.2404, 0.3082, 0.4216, 0.6100, 0.9239", \
+            "0.1640, 0.2355, 0.2770, 0.3451, 0.4586, 0.6472, 0.9610", \
+            "0.2101, 0.2881, 0.3297, 0.3975, 0.5108, 0.6996, 1.0135", \
+            "0.2723, 0.3631, 0.4053, 0.4730, 0.5860, 0.7746, 1.0885", \
+            "0.3548, 0.4669, 0.5128, 0.5817, 0.6953, 0.8842, 1.1980");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0220, 0.1024, 0.1609, 0.2585, 0.4225, 0.6959, 1.1516", \
-            "0.0241, 0.1030, 0.1613, 0.2587, 0.4225, 0.6959, 1.1517", \
-            "0.0272, 0.1040, 0.1619, 0.2592, 0.4228, 0.6960, 1.1517", \
-            "0.0330, 0.1058, 0.1631, 0.2600, 0.4236, 0.6966, 1.1520", \
-            "0.0423, 0.1101, 0.1653, 0.2612, 0.4245, 0.6975, 1.1528", \
-            "0.0563, 0.1206, 0.1715, 0.2642, 0.4260, 0.6987, 1.1539", \
-            "0.0773, 0.1445, 0.1891, 0.2751, 0.4323, 0.7026, 1.1563");
+          values ("0.0221, 0.1031, 0.1612, 0.2596, 0.4230, 0.6964, 1.1521", \
+            "0.0247, 0.1039, 0.1619, 0.2597, 0.4235, 0.6964, 1.1521", \
+            "0.0281, 0.1048, 0.1625, 0.2604, 0.4235, 0.6963, 1.1522", \
+            "0.0336, 0.1065, 0.1635, 0.2612, 0.4241, 0.6971, 1.1524", \
+            "0.0434, 0.1111, 0.1658, 0.2619, 0.4255, 0.6983, 1.1530", \
+            "0.0575, 0.1216, 0.1724, 0.2650, 0.4271, 0.6994, 1.1541", \
+            "0.0784, 0.1455, 0.1896, 0.2762, 0.4334, 0.7034, 1.1565");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0634, 0.1180, 0.1516, 0.2067, 0.2988, 0.4521, 0.7075", \
-            "0.0970, 0.1528, 0.1866, 0.2419, 0.3340, 0.4873, 0.7428", \
-            "0.1202, 0.1778, 0.2117, 0.2671, 0.3593, 0.5126, 0.7680", \
-            "0.1531, 0.2142, 0.2483, 0.3038, 0.3961, 0.5495, 0.8049", \
-            "0.1962, 0.2643, 0.2988, 0.3542, 0.4465, 0.6000, 0.8555", \
-            "0.2499, 0.3305, 0.3665, 0.4223, 0.5145, 0.6678, 0.9233", \
-            "0.3134, 0.4143, 0.4549, 0.5134, 0.6069, 0.7609, 1.0165");
+          values ("0.0636, 0.1181, 0.1517, 0.2068, 0.2989, 0.4522, 0.7076", \
+            "0.0968, 0.1526, 0.1864, 0.2416, 0.3338, 0.4871, 0.7425", \
+            "0.1199, 0.1775, 0.2114, 0.2668, 0.3589, 0.5122, 0.7677", \
+            "0.1526, 0.2138, 0.2479, 0.3034, 0.3957, 0.5490, 0.8044", \
+            "0.1958, 0.2640, 0.2985, 0.3539, 0.4462, 0.5997, 0.8552", \
+            "0.2493, 0.3303, 0.3663, 0.4221, 0.5142, 0.6676, 0.9230", \
+            "0.3129, 0.4140, 0.4547, 0.5132, 0.6067, 0.7607, 1.0163");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0170, 0.0788, 0.1231, 0.1972, 0.3216, 0.5291, 0.8750", \
-            "0.0195, 0.0795, 0.1235, 0.1973, 0.3216, 0.5291, 0.8750", \
-            "0.0225, 0.0808, 0.1244, 0.1978, 0.3219, 0.5292, 0.8750", \
-            "0.0281, 0.0835, 0.1261, 0.1990, 0.3227, 0.5297, 0.8752", \
-            "0.0374, 0.0891, 0.1297, 0.2011, 0.3242, 0.5310, 0.8761", \
-            "0.0515, 0.1012, 0.1382, 0.2062, 0.3269, 0.5328, 0.8777", \
-            "0.0728, 0.1259, 0.1587, 0.2210, 0.3366, 0.5389, 0.8815");
+          values ("0.0173, 0.0790, 0.1232, 0.1973, 0.3218, 0.5294, 0.8753", \
+            "0.0200, 0.0797, 0.1237, 0.1975, 0.3218, 0.5294, 0.8752", \
+            "0.0228, 0.0811, 0.1246, 0.1980, 0.3221, 0.5295, 0.8751", \
+            "0.0291, 0.0838, 0.1264, 0.1993, 0.3230, 0.5300, 0.8754", \
+            "0.0385, 0.0894, 0.1300, 0.2012, 0.3244, 0.5313, 0.8763", \
+            "0.0536, 0.1020, 0.1389, 0.2065, 0.3271, 0.5331, 0.8779", \
+            "0.0752, 0.1272, 0.1593, 0.2216, 0.3370, 0.5392, 0.8819");
         }
       }
       internal_power () {
@@ -508,24 +508,24 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.005465, 0.005983, 0.006052, 0.006094, 0.006118, 0.006131, 0.006138", \
-            "0.005160, 0.005567, 0.005664, 0.005738, 0.005790, 0.005822, 0.005841", \
-            "0.005189, 0.005523, 0.005623, 0.005709, 0.005775, 0.005820, 0.005848", \
-            "0.005462, 0.005688, 0.005783, 0.005876, 0.005956, 0.006015, 0.006056", \
-            "0.006265, 0.006335, 0.006414, 0.006502, 0.006589, 0.006662, 0.006716", \
-            "0.008204, 0.008039, 0.008087, 0.008156, 0.008237, 0.008315, 0.008382", \
-            "0.012552, 0.011988, 0.011983, 0.012013, 0.012069, 0.012138, 0.012208");
+          values ("0.005465, 0.005982, 0.006051, 0.006094, 0.006118, 0.006132, 0.006139", \
+            "0.005190, 0.005589, 0.005682, 0.005755, 0.005805, 0.005836, 0.005855", \
+            "0.005248, 0.005572, 0.005669, 0.005752, 0.005816, 0.005860, 0.005887", \
+            "0.005524, 0.005739, 0.005831, 0.005920, 0.005996, 0.006054, 0.006093", \
+            "0.006350, 0.006390, 0.006459, 0.006539, 0.006618, 0.006685, 0.006736", \
+            "0.008246, 0.008070, 0.008112, 0.008177, 0.008253, 0.008329, 0.008393", \
+            "0.012586, 0.012016, 0.012007, 0.012031, 0.012083, 0.012149, 0.012217");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.010125, 0.010687, 0.010732, 0.010758, 0.010773, 0.010782, 0.010786", \
-            "0.009724, 0.010239, 0.010325, 0.010384, 0.010423, 0.010446, 0.010460", \
-            "0.009738, 0.010191, 0.010292, 0.010370, 0.010424, 0.010459, 0.010480", \
-            "0.010013, 0.010358, 0.010467, 0.010562, 0.010634, 0.010684, 0.010716", \
-            "0.010846, 0.011023, 0.011125, 0.011226, 0.011314, 0.011381, 0.011427", \
-            "0.012856, 0.012772, 0.012849, 0.012941, 0.013034, 0.013114, 0.013174", \
-            "0.017333, 0.016811, 0.016835, 0.016893, 0.016972, 0.017054, 0.017125");
+          values ("0.010124, 0.010691, 0.010737, 0.010763, 0.010778, 0.010787, 0.010792", \
+            "0.009780, 0.010277, 0.010362, 0.010421, 0.010460, 0.010483, 0.010498", \
+            "0.009850, 0.010271, 0.010367, 0.010441, 0.010494, 0.010528, 0.010549", \
+            "0.010104, 0.010419, 0.010521, 0.010609, 0.010678, 0.010726, 0.010757", \
+            "0.010925, 0.011067, 0.011160, 0.011255, 0.011338, 0.011401, 0.011446", \
+            "0.012930, 0.012816, 0.012883, 0.012967, 0.013053, 0.013129, 0.013187", \
+            "0.017390, 0.016853, 0.016868, 0.016918, 0.016990, 0.017067, 0.017135");
         }
       }
       timing () {
@@ -535,46 +535,46 @@ library (vulpes_shift_typ_1p20V_25C) {
         cell_rise (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.1471, 0.2136, 0.2550, 0.3228, 0.4359, 0.6243, 0.9381", \
-            "0.1864, 0.2530, 0.2944, 0.3621, 0.4753, 0.6637, 0.9775", \
-            "0.2177, 0.2844, 0.3257, 0.3935, 0.5067, 0.6951, 1.0089", \
-            "0.2660, 0.3330, 0.3744, 0.4422, 0.5554, 0.7438, 1.0576", \
-            "0.3352, 0.4031, 0.4445, 0.5124, 0.6256, 0.8140, 1.1278", \
-            "0.4296, 0.4994, 0.5410, 0.6089, 0.7221, 0.9105, 1.2244", \
-            "0.5560, 0.6296, 0.6714, 0.7395, 0.8527, 1.0411, 1.3550");
+          values ("0.1473, 0.2139, 0.2552, 0.3230, 0.4362, 0.6246, 0.9382", \
+            "0.1862, 0.2528, 0.2941, 0.3619, 0.4751, 0.6635, 0.9772", \
+            "0.2172, 0.2839, 0.3253, 0.3931, 0.5063, 0.6946, 1.0085", \
+            "0.2654, 0.3324, 0.3738, 0.4416, 0.5548, 0.7431, 1.0570", \
+            "0.3349, 0.4028, 0.4443, 0.5121, 0.6254, 0.8137, 1.1276", \
+            "0.4292, 0.4992, 0.5408, 0.6087, 0.7218, 0.9104, 1.2241", \
+            "0.5556, 0.6295, 0.6713, 0.7394, 0.8526, 1.0411, 1.3547");
         }
         rise_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0225, 0.1025, 0.1609, 0.2585, 0.4225, 0.6959, 1.1517", \
-            "0.0225, 0.1025, 0.1609, 0.2585, 0.4225, 0.6959, 1.1517", \
-            "0.0228, 0.1026, 0.1609, 0.2585, 0.4225, 0.6959, 1.1517", \
-            "0.0234, 0.1028, 0.1611, 0.2586, 0.4225, 0.6959, 1.1517", \
-            "0.0246, 0.1033, 0.1613, 0.2587, 0.4225, 0.6959, 1.1517", \
-            "0.0275, 0.1044, 0.1620, 0.2590, 0.4226, 0.6959, 1.1517", \
-            "0.0325, 0.1068, 0.1635, 0.2598, 0.4230, 0.6960, 1.1517");
+          values ("0.0225, 0.1033, 0.1612, 0.2593, 0.4233, 0.6966, 1.1519", \
+            "0.0226, 0.1033, 0.1612, 0.2594, 0.4233, 0.6966, 1.1520", \
+            "0.0232, 0.1031, 0.1615, 0.2597, 0.4231, 0.6960, 1.1521", \
+            "0.0237, 0.1030, 0.1616, 0.2589, 0.4231, 0.6966, 1.1519", \
+            "0.0254, 0.1035, 0.1619, 0.2599, 0.4234, 0.6962, 1.1519", \
+            "0.0281, 0.1053, 0.1625, 0.2591, 0.4237, 0.6967, 1.1518", \
+            "0.0332, 0.1076, 0.1638, 0.2605, 0.4239, 0.6967, 1.1519");
         }
         cell_fall (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.1145, 0.1700, 0.2038, 0.2591, 0.3513, 0.5047, 0.7602", \
-            "0.1533, 0.2088, 0.2426, 0.2979, 0.3901, 0.5435, 0.7991", \
-            "0.1810, 0.2366, 0.2704, 0.3257, 0.4180, 0.5714, 0.8269", \
-            "0.2229, 0.2788, 0.3127, 0.3680, 0.4603, 0.6137, 0.8693", \
-            "0.2822, 0.3390, 0.3729, 0.4283, 0.5205, 0.6740, 0.9296", \
-            "0.3604, 0.4191, 0.4532, 0.5087, 0.6009, 0.7544, 1.0100", \
-            "0.4571, 0.5196, 0.5540, 0.6097, 0.7020, 0.8554, 1.1109");
+          values ("0.1149, 0.1704, 0.2041, 0.2594, 0.3516, 0.5050, 0.7606", \
+            "0.1534, 0.2089, 0.2427, 0.2980, 0.3902, 0.5436, 0.7991", \
+            "0.1806, 0.2363, 0.2700, 0.3253, 0.4175, 0.5710, 0.8265", \
+            "0.2226, 0.2786, 0.3124, 0.3677, 0.4599, 0.6134, 0.8690", \
+            "0.2817, 0.3385, 0.3724, 0.4278, 0.5200, 0.6735, 0.9290", \
+            "0.3601, 0.4189, 0.4530, 0.5084, 0.6007, 0.7542, 1.0097", \
+            "0.4569, 0.5195, 0.5539, 0.6095, 0.7017, 0.8551, 1.1107");
         }
         fall_transition (vs_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.0181, 0.0793, 0.1236, 0.1975, 0.3219, 0.5294, 0.8753", \
-            "0.0183, 0.0794, 0.1236, 0.1975, 0.3219, 0.5294, 0.8753", \
-            "0.0185, 0.0795, 0.1236, 0.1976, 0.3219, 0.5294, 0.8753", \
-            "0.0192, 0.0797, 0.1237, 0.1976, 0.3219, 0.5294, 0.8753", \
-            "0.0208, 0.0802, 0.1240, 0.1977, 0.3220, 0.5294, 0.8753", \
-            "0.0239, 0.0815, 0.1248, 0.1981, 0.3221, 0.5295, 0.8753", \
-            "0.0294, 0.0843, 0.1268, 0.1993, 0.3227, 0.5296, 0.8753");
+          values ("0.0186, 0.0796, 0.1236, 0.1976, 0.3221, 0.5295, 0.8757", \
+            "0.0188, 0.0797, 0.1236, 0.1976, 0.3220, 0.5295, 0.8757", \
+            "0.0191, 0.0797, 0.1238, 0.1977, 0.3222, 0.5297, 0.8756", \
+            "0.0196, 0.0800, 0.1238, 0.1976, 0.3222, 0.5296, 0.8757", \
+            "0.0212, 0.0805, 0.1241, 0.1978, 0.3222, 0.5296, 0.8757", \
+            "0.0249, 0.0819, 0.1250, 0.1982, 0.3224, 0.5298, 0.8756", \
+            "0.0301, 0.0847, 0.1269, 0.1994, 0.3228, 0.5297, 0.8758");
         }
       }
       internal_power () {
@@ -583,24 +583,24 @@ library (vulpes_shift_typ_1p20V_25C) {
         rise_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.013391, 0.013889, 0.013973, 0.014026, 0.014057, 0.014072, 0.014079", \
-            "0.013118, 0.013603, 0.013688, 0.013745, 0.013778, 0.013796, 0.013805", \
-            "0.013056, 0.013526, 0.013614, 0.013675, 0.013712, 0.013733, 0.013744", \
-            "0.013081, 0.013526, 0.013618, 0.013685, 0.013730, 0.013756, 0.013770", \
-            "0.013325, 0.013726, 0.013824, 0.013901, 0.013955, 0.013989, 0.014010", \
-            "0.014058, 0.014395, 0.014496, 0.014583, 0.014649, 0.014694, 0.014723", \
-            "0.015850, 0.016097, 0.016195, 0.016289, 0.016367, 0.016424, 0.016463");
+          values ("0.013401, 0.013892, 0.013975, 0.014027, 0.014057, 0.014072, 0.014079", \
+            "0.013145, 0.013626, 0.013710, 0.013766, 0.013800, 0.013817, 0.013827", \
+            "0.013096, 0.013555, 0.013641, 0.013702, 0.013739, 0.013760, 0.013772", \
+            "0.013118, 0.013553, 0.013643, 0.013710, 0.013754, 0.013780, 0.013795", \
+            "0.013354, 0.013748, 0.013843, 0.013920, 0.013974, 0.014009, 0.014030", \
+            "0.014095, 0.014425, 0.014523, 0.014608, 0.014673, 0.014718, 0.014746", \
+            "0.015887, 0.016126, 0.016222, 0.016313, 0.016389, 0.016445, 0.016483");
         }
         fall_power (vs_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ("0.012207, 0.012764, 0.012828, 0.012869, 0.012895, 0.012910, 0.012919", \
-            "0.011885, 0.012428, 0.012499, 0.012546, 0.012575, 0.012593, 0.012603", \
-            "0.011792, 0.012323, 0.012400, 0.012453, 0.012486, 0.012506, 0.012518", \
-            "0.011797, 0.012305, 0.012392, 0.012454, 0.012495, 0.012520, 0.012536", \
-            "0.012045, 0.012511, 0.012610, 0.012685, 0.012737, 0.012771, 0.012792", \
-            "0.012825, 0.013221, 0.013329, 0.013418, 0.013484, 0.013529, 0.013558", \
-            "0.014727, 0.015015, 0.015124, 0.015223, 0.015304, 0.015362, 0.015400");
+          values ("0.012214, 0.012763, 0.012827, 0.012867, 0.012892, 0.012907, 0.012916", \
+            "0.011934, 0.012465, 0.012535, 0.012582, 0.012611, 0.012628, 0.012639", \
+            "0.011886, 0.012401, 0.012477, 0.012529, 0.012562, 0.012583, 0.012595", \
+            "0.011896, 0.012378, 0.012462, 0.012523, 0.012563, 0.012589, 0.012604", \
+            "0.012136, 0.012585, 0.012681, 0.012755, 0.012807, 0.012840, 0.012862", \
+            "0.012921, 0.013297, 0.013399, 0.013485, 0.013549, 0.013593, 0.013621", \
+            "0.014827, 0.015080, 0.015179, 0.015272, 0.015347, 0.015401, 0.015438");
         }
       }
     }

@@ -90,8 +90,9 @@ proc bench::rundir {dir} {
 # BODY holds the instances and sources; PROBES the vectors to write to
 # NAME.txt. TSTOP is the end of a .tran, or "op" for an operating point.
 # The .tran's steps are bounded by tmax and by tight truncation-error
-# control (trtol 1, reltol 1e-4), not by a fixed 5 ps step: a CLK->Q
-# crossing moves by 0.5 ps at most, at a third of the time. The DUT supplies are the caller's (one source per
+# control (trtol 1, reltol 1e-4), not by a fixed 5 ps step: measured on
+# dtsaff_1's decks, a crossing moves by 0.6 ps at most, and a run takes
+# 40 % (constraint runs) to 75 % (long arc runs) less time. The DUT supplies are the caller's (one source per
 # copy, so each copy's energy can be read); the driving cells have their
 # own (vdrv). NETLIST may be the kit's own cell netlist, included once.
 proc bench::deck {dir name corner netlist body tstop probes} {

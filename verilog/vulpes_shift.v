@@ -53,14 +53,14 @@ module dtsaff_1 (INP, INN, CLK, Q, QN);
 
 	// Timing
 	specify
-		(posedge CLK => (Q +: INP)) = (0.6259, 0.4633);
-		(posedge CLK => (QN -: INP)) = (0.6231, 0.4541);
-		$setuphold (posedge CLK, posedge INP, -0.0918, 0.2184, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, negedge INP, -0.1039, 0.2272, notifier,,, delayed_CLK, delayed_INP);
-		$setuphold (posedge CLK, posedge INN, -0.0954, 0.2191, notifier,,, delayed_CLK, delayed_INN);
-		$setuphold (posedge CLK, negedge INN, -0.1004, 0.2264, notifier,,, delayed_CLK, delayed_INN);
-		$width (posedge CLK, 0.2419, 0, notifier);
-		$width (negedge CLK, 0.1751, 0, notifier);
+		(posedge CLK => (Q +: INP)) = (0.6261, 0.4634);
+		(posedge CLK => (QN -: INP)) = (0.6234, 0.4543);
+		$setuphold (posedge CLK, posedge INP, -0.0919, 0.2181, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, negedge INP, -0.1035, 0.2265, notifier,,, delayed_CLK, delayed_INP);
+		$setuphold (posedge CLK, posedge INN, -0.0950, 0.2184, notifier,,, delayed_CLK, delayed_INN);
+		$setuphold (posedge CLK, negedge INN, -0.1004, 0.2261, notifier,,, delayed_CLK, delayed_INN);
+		$width (posedge CLK, 0.2412, 0, notifier);
+		$width (negedge CLK, 0.1736, 0, notifier);
 	endspecify
 endmodule
 `endcelldefine
@@ -78,8 +78,8 @@ module isolo_1 (A, ISO, X);
 
 	// Timing
 	specify
-		(A +=> X) = (0.1992, 0.1778);
-		(ISO -=> X) = (0.2844, 0.2366);
+		(A +=> X) = (0.1987, 0.1775);
+		(ISO -=> X) = (0.2839, 0.2363);
 	endspecify
 endmodule
 `endcelldefine

@@ -61,9 +61,9 @@ kit's Liberty, its pins named as our cell's.
 
 | Cell | Size (um) | Area (um²) | Delays rise / fall, typ (ns) | Delays rise / fall, slow (ns) | Leakage, typ / slow (pW) |
 |---|---|---|---|---|---|
-| [dtsaff_1](doc/dtsaff_1.md) | 18.72 x 3.78 | 70.76 | CLK->Q 0.626 / 0.463 | CLK->Q 0.971 / 0.710 | 16700000 / 12200000 |
+| [dtsaff_1](doc/dtsaff_1.md) | 18.72 x 3.78 | 70.76 | CLK->Q 0.626 / 0.463 | CLK->Q 0.972 / 0.711 | 16700000 / 12200000 |
 | sg13g2_dfrbp_1 (kit) | 13.92 x 3.78 | 52.62 | CLK->Q 0.312 / 0.287 | CLK->Q 0.464 / 0.432 | 567 / 2630 |
-| [isolo_1](doc/isolo_1.md) | 2.88 x 3.78 | 10.89 | A->X 0.199 / 0.178; ISO->X 0.284 / 0.237 | A->X 0.290 / 0.258; ISO->X 0.417 / 0.352 | 154 / 786 |
+| [isolo_1](doc/isolo_1.md) | 2.88 x 3.78 | 10.89 | A->X 0.199 / 0.177; ISO->X 0.284 / 0.236 | A->X 0.290 / 0.257; ISO->X 0.416 / 0.351 | 154 / 786 |
 | sg13g2_and2_1 (kit) | 2.4 x 3.78 | 9.07 | A->X 0.190 / 0.170; ISO->X 0.190 / 0.170 | A->X 0.278 / 0.248; ISO->X 0.278 / 0.248 | 138 / 635 |
 
 ![dtsaff_1 layout](doc/dtsaff_1.png)

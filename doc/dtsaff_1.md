@@ -48,16 +48,16 @@ sg13g2_dfrbp_1 is 13.92 um x 3.78 um = 52.62 um².
 | Figure | typ dtsaff_1 | typ sg13g2_dfrbp_1 (Liberty) | slow dtsaff_1 | slow sg13g2_dfrbp_1 (Liberty) | fast dtsaff_1 | fast sg13g2_dfrbp_1 (Liberty) | Unit |
 |---|---|---|---|---|---|---|---|
 | area | 70.76 | 52.62 | 70.76 | 52.62 | 70.76 | 52.62 | um² |
-| CLK->Q, Q rising | 0.626 | 0.312 | 0.971 | 0.464 | 0.420 | 0.215 | ns |
-| CLK->Q, Q falling | 0.463 | 0.287 | 0.710 | 0.432 | 0.312 | 0.202 | ns |
-| setup (INP/INN to CLK) | -0.0918 | 0.138 | -0.153 | 0.221 | -0.0508 | 0.0940 | ns |
-| hold (INP/INN to CLK) | 0.215 | -0.0499 | 0.280 | -0.0641 | 0.170 | -0.0332 | ns |
-| setup + hold | 0.124 | 0.0884 | 0.127 | 0.157 | 0.119 | 0.0608 | ns |
-| energy per CLK cycle, Q toggling | 0.104 | 0.0771 | 0.0828 | 0.0616 | 0.131 | 0.0988 | pJ |
-| energy per CLK cycle, Q holding | 0.0671 | 0.0260 | 0.0531 | 0.0212 | 0.0855 | 0.0330 | pJ |
+| CLK->Q, Q rising | 0.626 | 0.312 | 0.972 | 0.464 | 0.420 | 0.215 | ns |
+| CLK->Q, Q falling | 0.463 | 0.287 | 0.711 | 0.432 | 0.312 | 0.202 | ns |
+| setup (INP/INN to CLK) | -0.0919 | 0.138 | -0.153 | 0.221 | -0.0499 | 0.0940 | ns |
+| hold (INP/INN to CLK) | 0.216 | -0.0499 | 0.280 | -0.0641 | 0.170 | -0.0332 | ns |
+| setup + hold | 0.124 | 0.0884 | 0.127 | 0.157 | 0.120 | 0.0608 | ns |
+| energy per CLK cycle, Q toggling | 0.104 | 0.0771 | 0.0829 | 0.0616 | 0.131 | 0.0988 | pJ |
+| energy per CLK cycle, Q holding | 0.0672 | 0.0260 | 0.0532 | 0.0212 | 0.0856 | 0.0330 | pJ |
 | leakage | 16700000 | 567 | 12200000 | 2630 | 41500000 | 1160 | pW |
-| INP input capacitance | 0.00172 | 0.00155 | 0.00167 | 0.00146 | 0.00181 | 0.00165 | pF |
-| CLK input capacitance | 0.0153 | 0.00280 | 0.0149 | 0.00261 | 0.0157 | 0.00302 | pF |
+| INP input capacitance | 0.00172 | 0.00155 | 0.00166 | 0.00146 | 0.00181 | 0.00165 | pF |
+| CLK input capacitance | 0.0153 | 0.00280 | 0.0148 | 0.00261 | 0.0158 | 0.00302 | pF |
 
 - typ: mos_tt, 25 C, VDD 1.20 V; CLK slew 0.174 ns, output load 0.0234 pF, output load of the energy figures 0.001 pF
 - slow: mos_ss, 125 C, VDD 1.08 V; CLK slew 0.174 ns, output load 0.0234 pF, output load of the energy figures 0.001 pF
@@ -71,4 +71,4 @@ Other measured figures of dtsaff_1:
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| INN input capacitance | 0.00173 | 0.00167 | 0.00182 | pF |
+| INN input capacitance | 0.00173 | 0.00166 | 0.00183 | pF |
