@@ -3,7 +3,9 @@
 # folder with the shared folder beside it, an empty HOME, .ci/run pinned
 # to CORES cores (CI's size: 2) under GNU time. Writes doc/ci-time.md, the
 # report the README's figure quotes (tests/ci_time.tcl checks the two
-# agree and hold the budget).
+# agree and hold the budget). The run measured is checked against the
+# report committed before it: readme.ci_time is the one test it may fail
+# (a first report, or one for a README changed since).
 #
 #   flow/ci_time.sh [CORES]
 #
@@ -25,6 +27,7 @@ HOME="$run/home" /usr/bin/time -f "%e %U %S" -o "$run/time" \
 rc=$?
 read -r wall user sys < "$run/time"
 result=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$run/ci.log" | tail -1)
+failed=$(sed -n 's/^test \(.*\): FAIL$/\1/p' "$run/ci.log" | sort | tr '\n' ' ')
 cpu=$(grep -m1 'model name' /proc/cpuinfo | sed 's/.*: //')
 {
     echo "# CI time"
@@ -34,9 +37,9 @@ cpu=$(grep -m1 'model name' /proc/cpuinfo | sed 's/.*: //')
     echo "(\`taskset\`), under GNU time. Machine: $(nproc --all) cores, $cpu;"
     echo "nothing else heavy running."
     echo
-    echo "| wall (min) | CPU, user + system (min) | cores | exit status | result |"
-    echo "|---|---|---|---|---|"
-    awk -v w="$wall" -v u="$user" -v s="$sys" -v c="$cores" -v rc="$rc" -v r="$result" \
-        'BEGIN { printf "| %.1f | %.1f | %d | %d | %s |\n", w / 60, (u + s) / 60, c, rc, r }'
+    echo "| wall (min) | CPU, user + system (min) | cores | exit status | result | failed |"
+    echo "|---|---|---|---|---|---|"
+    awk -v w="$wall" -v u="$user" -v s="$sys" -v c="$cores" -v rc="$rc" -v r="$result" -v f="${failed:--}" \
+        'BEGIN { printf "| %.1f | %.1f | %d | %d | %s | %s |\n", w / 60, (u + s) / 60, c, rc, r, f }'
 } > doc/ci-time.md
 cat doc/ci-time.md

@@ -91,7 +91,7 @@ proc bench::rundir {dir} {
 # NAME.txt. TSTOP is the end of a .tran, or "op" for an operating point.
 # The .tran's steps are bounded by tmax and by tight truncation-error
 # control (trtol 1, reltol 1e-4), not by a fixed 5 ps step: measured on
-# dtsaff_1's decks, a crossing moves by 0.6 ps at most, and a run takes
+# the sense-amplifier flip-flop's decks, a crossing moves by 0.6 ps at most, and a run takes
 # 40 % (constraint runs) to 75 % (long arc runs) less time. The DUT supplies are the caller's (one source per
 # copy, so each copy's energy can be read); the driving cells have their
 # own (vdrv). NETLIST may be the kit's own cell netlist, included once.

@@ -165,6 +165,40 @@ proc rm::larger {a b} {
     return $out
 }
 
+# Bisect CASES (decks TAG...), then run each hold_a answer as hold_b and
+# each pulse width's answer with the other data value, bisected above it
+# where that fails: dict key -> the larger result of each key
+proc rm::cons_results {dir tag corner netlist cases} {
+    set first [bisect $dir $tag $corner $netlist $cases]
+    # hold_b at hold_a's answer, the other data value at the pulse's;
+    # bisected above it where it fails there
+    set checks {}
+    foreach c $first {
+        switch [dict get $c kind] {
+            setup continue
+            hold_a { set c [dict merge $c {kind hold_b}]; dict append c what " (hold_b)" }
+            default { set c [dict merge $c {v 0}]; dict append c what " (data 0)" }
+        }
+        set x [dict get $c hi]
+        lappend checks [dict merge $c [dict create lo $x hi [expr {$x + 16e-12}] grow 7 passed 0 failed 0 result {}]]
+    }
+    set copies [lmap c $checks { {*}[dict get $c build] [dict get $c lo] $c }]
+    set again {}; set second {}
+    foreach r [simulate $dir ${tag}_check $corner $netlist $copies 50e-12] c $checks cp $copies {
+        lassign $r w k where
+        set j [{*}[dict get $c judge] $w $k $where $cp $c]
+        if {[dict get $j pass]} { lappend second [dict set c result $j] } else { lappend again [dict set c failed 1] }
+    }
+    lappend second {*}[bisect $dir ${tag}_again $corner $netlist $again]
+    set res {}
+    foreach c [concat $first $second] {
+        set k [dict get $c key]
+        set j [dict get $c result]
+        dict set res $k [expr {[dict exists $res $k] ? [larger [dict get $res $k] $j] : $j}]
+    }
+    return $res
+}
+
 proc rm::ff_cons {dir corner netlist} {
     variable refs
     set clk [role clock]
@@ -183,33 +217,7 @@ proc rm::ff_cons {dir corner netlist} {
         lappend cases [dict create what "min_pulse_width $kind" key [list mpw $key] kind $kind v 1 lo 0 hi $t grow 2 \
             build [list rm::mpw_copy $corner] judge [list rm::mpw_judge $corner]]
     }
-    set first [bisect $dir cons $corner $netlist $cases]
-    # hold_b at hold_a's answer, the other data value at the pulse's;
-    # bisected above it where it fails there
-    set checks {}
-    foreach c $first {
-        switch [dict get $c kind] {
-            setup continue
-            hold_a { set c [dict merge $c {kind hold_b}]; dict append c what " (hold_b)" }
-            default { set c [dict merge $c {v 0}]; dict append c what " (data 0)" }
-        }
-        set x [dict get $c hi]
-        lappend checks [dict merge $c [dict create lo $x hi [expr {$x + 16e-12}] grow 7 passed 0 failed 0 result {}]]
-    }
-    set copies [lmap c $checks { {*}[dict get $c build] [dict get $c lo] $c }]
-    set again {}; set second {}
-    foreach r [simulate $dir check $corner $netlist $copies 50e-12] c $checks cp $copies {
-        lassign $r w k where
-        set j [{*}[dict get $c judge] $w $k $where $cp $c]
-        if {[dict get $j pass]} { lappend second [dict set c result $j] } else { lappend again [dict set c failed 1] }
-    }
-    lappend second {*}[bisect $dir again $corner $netlist $again]
-    set res {}
-    foreach c [concat $first $second] {
-        set k [dict get $c key]
-        set j [dict get $c result]
-        dict set res $k [expr {[dict exists $res $k] ? [larger [dict get $res $k] $j] : $j}]
-    }
+    set res [cons_results $dir cons $corner $netlist $cases]
     foreach e {rise fall} {
         foreach kind {setup hold} {
             set j [dict get $res [list $kind $e]]

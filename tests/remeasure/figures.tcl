@@ -118,29 +118,7 @@ proc rm::fig_ff_cons {dir corner netlist} {
                 lo [expr {-$top}] hi $top grow 2 build [list rm::cons_copy $corner] judge [list rm::cons_judge $corner]]
         }
     }
-    set first [bisect $dir fcons $corner $netlist $cases]
-    set checks {}
-    foreach c $first {
-        if {[dict get $c kind] ne "hold_a"} continue
-        set c [dict merge $c {kind hold_b}]
-        dict append c what " (hold_b)"
-        set x [dict get $c hi]
-        lappend checks [dict merge $c [dict create lo $x hi [expr {$x + 16e-12}] grow 7 passed 0 failed 0 result {}]]
-    }
-    set copies [lmap c $checks { cons_copy $corner [dict get $c lo] $c }]
-    set again {}; set second {}
-    foreach r [simulate $dir fcheck $corner $netlist $copies 50e-12] c $checks cp $copies {
-        lassign $r w k where
-        set j [cons_judge $corner $w $k $where $cp $c]
-        if {[dict get $j pass]} { lappend second [dict set c result $j] } else { lappend again [dict set c failed 1] }
-    }
-    lappend second {*}[bisect $dir fagain $corner $netlist $again]
-    set res {}
-    foreach c [concat $first $second] {
-        set k [dict get $c key]
-        set j [dict get $c result]
-        dict set res $k [expr {[dict exists $res $k] ? [larger [dict get $res $k] $j] : $j}]
-    }
+    set res [cons_results $dir fcons $corner $netlist $cases]
     set clk [role clock]
     set sum 0.0
     foreach kind {setup hold} {

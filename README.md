@@ -43,7 +43,12 @@ faults, every flip-flop with its Liberty arcs, the library's Liberty, the
 routed block and the issues' cases, then every other test; the second
 runs only when the first passed, and what did not run counts as failed.
 `make test` takes 37 minutes pinned to 2 cores (`taskset -c 0,1`, 70
-CPU-minutes), from a fresh clone with an empty `HOME`.
+CPU-minutes), as `.ci/run` runs it from a fresh clone with an empty
+`HOME`: `flow/ci_time.sh` measures that run and writes `doc/ci-time.md`
+(which commit, on what machine), and `readme.ci_time` holds this sentence
+to it and the run to a budget of 40 minutes: CI's limit is 60, and a
+slower or busier runner must not eat the margin (two other such runs
+beside it made it 16 % longer here).
 
 `make findings` writes `doc/kit-findings.md`: the kit's own nearest cells
 (each cell's `compare`, and `sg13g2_inv_1`) through the same checks as
@@ -227,6 +232,7 @@ then fail.
 | `lib/`, `lef/`, `verilog/`, `doc/` | the views: Liberty per corner, LEF, Verilog with `specify`, datasheets, findings on the kit's cells (`doc/kit-findings.md`) |
 | `block/spine/` | OpenROAD-flow-scripts block: an 8-bit counter through isolo_1 into dtsaff_1; `constraint.sdc` holds SPEC.md's sign-off values, `signoff.mk` the corners and their OpenRCX rules |
 | `mk/`, `tests/` | the make rules of each step and the checks that judge them |
+| `flow/ci_time.sh`, `doc/ci-time.md`, `tests/ci_time.tcl` | CI's time measured as CI runs it (a fresh clone, an empty `HOME`, 2 cores), its report, and the check that the README quotes it and that it holds the budget |
 | `flow/damage.py`, `mk/damage.mk` | damaged copies of every cell's GDS (`build/damage/`): a space under the rule, a contact removed, two inputs swapped, an inner node cut; DRC, LVS or the extracted simulation must reject each |
 | `tests/lvs_result.tcl`, `tests/port_order.tcl` | the LVS judge: a runner's report, and the CDL's `.SUBCKT` port order against the layout's port numbers (`build/<cell>/layout/<cell>.mag`); used for every cell's LVS, its damaged copies, planted faults and the shared cases (the routed block and the kit's cells, whose GDS carries no port numbers, are judged on the report alone) |
 | `flow/cdl_damage.tcl`, `mk/damage_cdl.mk` | damaged copies of every cell's landed CDL (`build/damage/<cell>/cdl_<damage>/`), both LVS runners on the cell's built layout: the first two ports exchanged on the `.SUBCKT` line (both must mismatch); W, then L, of the first transistor with no parallel twin (when each has one: the first and its twins) up by 1.1 x a runner's tolerance (that runner must mismatch) and by 0.9 x (it must match); netgen's tolerance read from the kit's setup file (1 %), KLayout's built-in 1e-6 relative stated there, with how it was measured |

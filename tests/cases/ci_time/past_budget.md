@@ -1,5 +1,5 @@
 # CI time
 
-| wall (min) | CPU, user + system (min) | cores | exit status | result |
-|---|---|---|---|---|
-| 40.1 | 70.2 | 2 | 0 | 700 passed, 0 failed |
+| wall (min) | CPU, user + system (min) | cores | exit status | result | failed |
+|---|---|---|---|---|---|
+| 40.1 | 70.2 | 2 | 0 | 700 passed, 0 failed | - |
