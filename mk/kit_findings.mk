@@ -85,7 +85,7 @@ $(eval $(call add_test,kit.findings,$(FINDINGS_INPUTS) tests/same_as_committed.t
 	tclsh tests/same_as_committed.tcl $(BUILD)/tests/kit.findings.run/kit-findings.md=$(FINDINGS),findings))
 
 # `make findings`: the page and its tests. The characterisation of the
-# kit's flip-flop alone costs about 34 CPU-minutes, more than CI's budget
+# kit's flip-flop alone costs about 45 CPU-minutes, more than CI's budget
 # allows beside our own cells: `make test` runs the kit cells' physical
 # checks (DRC, abutment, both LVS), this the rest.
 .PHONY: findings

@@ -54,8 +54,9 @@ beside it made it 16 % longer here).
 (each cell's `compare`, and `sg13g2_inv_1`) through the same checks as
 ours, DRC, abutment, both LVS, extraction and our characterisation, and
 the kit's Liberty against it point by point. `make test` runs their
-physical checks; the characterisation of the kit's flip-flop alone costs
-about 34 CPU-minutes, so it runs here only.
+physical checks; the characterisation of the kit's flip-flop alone takes
+about 11 minutes a corner with two simulations side by side (typ and
+slow: about 45 CPU-minutes), so it runs here only.
 
 ## Cells
 
