@@ -29,12 +29,13 @@ views: $(VIEWS)
 
 # make test runs in stages: first every check of the central cells (the
 # declarations' release 1) and of their planted faults, the sequential
-# cells with their Liberty arcs, the library's Liberty, the routed block
-# and the issues' cases (all on central cells); then the rest. A stage
+# cells with their Liberty arcs, the library's Liberty, the routed block,
+# the issues' cases (all on central cells) and the check that the central
+# cells are the mission's (stage.central); then the rest. A stage
 # runs only when every test of the stages before it passed, and the
 # summary counts what did not run as failed.
 STAGE1 := $(filter $(foreach c,$(sort $(CENTRAL) $(FLIPFLOPS)),$(c).% $(faults_of.$(c):%=%.%)) \
-	liberty.% block.% case.%,$(TESTS))
+	liberty.% block.% case.% stage.%,$(TESTS))
 STAGE2 := $(filter-out $(STAGE1),$(TESTS))
 STAGES := 1 2
 test:

@@ -22,3 +22,7 @@ SENSE     := $(foreach c,$(CELLS),$(if $(filter 1,$(sense.$(c))),$(c)))
 # the kit cells our benches also run on: those compared with a cell
 # without state (a flip-flop's kit cell is read from the kit's Liberty)
 KIT_BENCH := $(sort $(foreach c,$(COMBS),$(compare.$(c))))
+# the central cells are the mission's first five, as
+# tests/cases/central_cells/first_release.txt lists them
+$(eval $(call add_test,stage.central,tests/central_cells.tcl tests/cases/central_cells/first_release.txt $(BUILD)/cells.mk,\
+	tclsh tests/central_cells.tcl tests/cases/central_cells/first_release.txt $(foreach c,$(CELLS),$(c)=$(release.$(c)))))

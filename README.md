@@ -151,7 +151,7 @@ takes every folder holding both.
 |---|---|---|---|
 | `title` | every cell | one line: the datasheet's heading | datasheet |
 | `kind` | every cell | `combinational`, `flipflop`, `isolation` or `level_shifter` | make (which benches and checks), `char/char.tcl` (`comb.tcl` or `ff.tcl`), Liberty |
-| `release` | optional | the mission's part: `1` the first five cells (central: `make test` checks them in its first stage), `2` the next release (the default), `3` the option | make (the stages of `make test`) |
+| `release` | optional | the mission's part: `1` the first five cells (central: `make test` checks them in its first stage), `2` the next release (the default), `3` the option | make (the stages of `make test`; `stage.central` holds the first five, as `tests/cases/central_cells/first_release.txt` lists them, to `1` and no other cell) |
 | `site` | every cell | a site of `decl::sites` (`CoreSite`) | make, datasheet (against the LEF) |
 | `supplies` | every cell | each supply pin and its pg_type (`primary_power`, `primary_ground`); its voltage is the corner's of that name in `mk/corners.mk` | benches, Liberty `pg_pin`, datasheet |
 | `pins` | every cell | each signal pin: `{SUPPLY "description"}`, the supply it swings to | benches, Liberty `related_power_pin`, datasheet |
