@@ -63,6 +63,7 @@ proc char::ff_guard_band {dir corner netlist sh} {
     foreach sd $mids { foreach sc $mids { lappend pts [list $sd $sc] } }
     set mres [ff_setup_hold $dir $corner $netlist $pts char::ff_gb_bracket 2 1]
     set pins [concat [ff_pin data] [ff_pin comps]]
+    ff_centres $dir $mres $pts $pins
     set pad {}
     foreach kind {setup hold} {
         foreach e {rise fall} {
@@ -87,6 +88,26 @@ proc char::ff_guard_band {dir corner netlist sh} {
         }
     }
     return $pad
+}
+# The constraints measured at the cells' centres, MRES at PTS, as the
+# tables' own check reads them (tests/constraint_interp.tcl):
+# DIR/centres.tsv, a row per kind, data edge and data pin (its own edge)
+proc char::ff_centres {dir mres pts pins} {
+    set rows [list [join {kind pin edge related data_slew_ns clock_slew_ns status measured_ns} \t]]
+    foreach pt $pts {
+        lassign $pt sd sc
+        foreach kind {setup hold} {
+            foreach e {rise fall} {
+                set r [dict get $mres [list $kind $e $sd $sc]]
+                foreach p $pins {
+                    set pe [expr {$p eq [ff_pin data] ? $e : [ff_other $e]}]
+                    set m [expr {[dict get $r status] eq "above" ? "-" : [format %.9f [expr {[dict get $r value $p] * 1e9}]]}]
+                    lappend rows [join [list $kind $p $pe [ff_pin clock] $sd $sc [dict get $r status] $m] \t]
+                }
+            }
+        }
+    }
+    set fh [open [file join $dir centres.tsv] w]; puts $fh [join $rows \n]; close $fh
 }
 # The raise of every index point from EX, the excess of each cell of the
 # table (n-1 rows of n-1, rows along the data slew, for n x n points):

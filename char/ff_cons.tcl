@@ -1,6 +1,6 @@
 # Setup, hold and minimum pulse width of a flip-flop (char/ff.tcl), by
-# bisection; tests/constraint_interp.tcl runs the same code between the
-# table's points.
+# bisection, at the tables' points and, for the guard band, between them
+# (which tests/constraint_interp.tcl reads).
 #
 # Every copy starts in a state (ff_states), the clock low, and sees one
 # rising clock edge from its driving cell, the outputs loaded with

@@ -90,9 +90,11 @@ $(foreach c,$(SENSE),$(foreach k,$(SIM_CORNERS),$(eval $(call add_test,$(c).deci
 $(foreach c,$(SENSE),$(eval $(call add_test,$(c).sta_arc,$(BUILD_LIBS) $(SIM_CORNERS:%=$(BUILD)/tests/$(c).decide_%.result) tests/sta_arc.tcl,\
 	tclsh tests/sta_arc.tcl $(BUILD)/tests/$(c).sta_arc.run $(CELL_DIR) $(c) \
 	$(foreach k,$(SIM_CORNERS),$(k)=$(call char_build_lib,$(k))=$(BUILD)/$(c)/decide_$(k)/clkq.tsv))))
-$(foreach c,$(FLIPFLOPS),$(foreach k,$(SIM_CORNERS),$(eval $(call add_test,$(c).constraint_interp_$(k),\
-	$(call cell_netlist,$(c)) $(call char_build_lib,$(k)) tests/constraint_interp.tcl $(CHAR_SRC),\
-	tclsh tests/constraint_interp.tcl $(call char_build_lib,$(k)) $(call cell_netlist,$(c)) $(CELL_DIR) $(c) $(k) \
+# the constraint tables between their points: against the constraints
+# char/ff.tcl measured at the cells' centres (its guard band's)
+$(foreach c,$(FLIPFLOPS),$(foreach k,$(CORNERS),$(eval $(call add_test,$(c).constraint_interp_$(k),\
+	$(call char_dir,$(c),$(k))/measured.tcl $(call char_build_lib,$(k)) tests/constraint_interp.tcl char/common.tcl,\
+	tclsh tests/constraint_interp.tcl $(call char_build_lib,$(k)) $(c) $(call char_dir,$(c),$(k))/centres.tsv \
 	$(BUILD)/$(c)/interp_$(k)))))
 
 # --- each cell against its kit cell; the unmet figures listed as they are

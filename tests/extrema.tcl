@@ -45,7 +45,6 @@
 #   tolerance B IS_TIME        tolerance (tests/liberty_close.tcl)
 #   limit_of REL PS M          limit_of (tests/liberty_damage.tcl)
 #   largest_abs ROWS KEY       largest_abs (doc/kit_findings.tcl)
-#   span_bracket XS SPAN       span_bracket (tests/constraint_interp.tcl)
 #   largest VALUES             rm::largest (tests/remeasure/figures.tcl):
 #                              a datasheet's setup or hold re-measured
 #   larger_edge RISE FALL      larger_edge (tests/datasheet_agree.tcl): the
@@ -218,11 +217,6 @@ switch -- $name {
         nargs 2
         load_procs [file join $root doc kit_findings.tcl] largest_abs
         set run { largest_abs {*}$args }
-    }
-    span_bracket {
-        nargs 2
-        load_procs [file join $root tests constraint_interp.tcl] span_bracket
-        set run { span_bracket {*}$args }
     }
     cell_lib {
         nargs 6
