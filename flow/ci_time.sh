@@ -25,9 +25,10 @@ echo "ci_time: .ci/run of $commit in $run/repo on cores 0-$((cores - 1)); log $r
 HOME="$run/home" /usr/bin/time -f "%e %U %S" -o "$run/time" \
     taskset -c "0-$((cores - 1))" "$run/repo/.ci/run" > "$run/ci.log" 2>&1
 rc=$?
-read -r wall user sys < "$run/time"
+# GNU time's last line (a failed run's first says so)
+read -r wall user sys < <(tail -1 "$run/time")
 result=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$run/ci.log" | tail -1)
-failed=$(sed -n 's/^test \(.*\): FAIL$/\1/p' "$run/ci.log" | sort | tr '\n' ' ')
+failed=$(sed -n 's/^FAILED \([^:]*\): .*/\1/p' "$run/ci.log" | sort -u | tr '\n' ' ')
 cpu=$(grep -m1 'model name' /proc/cpuinfo | sed 's/.*: //')
 {
     echo "# CI time"
