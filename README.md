@@ -42,7 +42,7 @@ says `release 1`: the mission's five first cells) and of their planted
 faults, every flip-flop with its Liberty arcs, the library's Liberty, the
 routed block and the issues' cases, then every other test; the second
 runs only when the first passed, and what did not run counts as failed.
-`make test` takes 37 minutes pinned to 2 cores (`taskset -c 0,1`, 70
+`make test` takes 34 minutes pinned to 2 cores (`taskset -c 0,1`, 63
 CPU-minutes), as `.ci/run` runs it from a fresh clone with an empty
 `HOME`: `flow/ci_time.sh` measures that run and writes `doc/ci-time.md`
 (which commit, on what machine), and `readme.ci_time` holds this sentence
