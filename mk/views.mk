@@ -40,7 +40,7 @@ VIEWS += $(CELLS:%=doc/%.md)
 # the page complete
 ds_run = $(BUILD)/tests/$(1).datasheet.run/$(1).md
 $(foreach c,$(CELLS),$(eval $(call add_test,$(c).datasheet,$(call datasheet_inputs,$(c)) $(BUILD)/$(c)/png/layout.png \
-	tests/datasheet_check.tcl tests/same_as_committed.tcl,\
+	tests/datasheet_check.tcl tests/md_tables.tcl tests/same_as_committed.tcl,\
 	$(call datasheet_cmd,$(c),doc/$(c).png,$(call ds_run,$(c))) && \
 	tclsh tests/same_as_committed.tcl $(call ds_run,$(c))=doc/$(c).md $(BUILD)/$(c)/png/layout.png=doc/$(c).png && \
 	tclsh tests/datasheet_check.tcl $(call ds_run,$(c)) $(BUILD)/$(c)/png/layout.png)))

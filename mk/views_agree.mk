@@ -13,7 +13,7 @@
 # after mk/views.mk, whose datasheet_inputs and datasheet_cmd it uses:
 # make reads mk/*.mk in name order.)
 FIG_SRC      := tests/remeasure_figures.tcl $(wildcard tests/remeasure/*.tcl) mk/corners.mk tcl/vulpes/decl.tcl char/liberty_read.tcl
-DS_AGREE_SRC := tests/datasheet_agree.tcl char/liberty_read.tcl tcl/vulpes/decl.tcl mk/corners.mk
+DS_AGREE_SRC := tests/datasheet_agree.tcl tests/md_tables.tcl char/liberty_read.tcl tcl/vulpes/decl.tcl mk/corners.mk
 # the output load the datasheets state for their energy figures (pF)
 FIG_ENERGY_LOAD := 0.001
 fig_measured     = $(BUILD)/$(1)/figures_$(2)/figures.tsv

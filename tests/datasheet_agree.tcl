@@ -55,6 +55,7 @@
 # 2: the check could not be made (a file missing or malformed: FILE:LINE).
 
 source [file join [file dirname [info script]] .. char liberty_read.tcl]
+source [file join [file dirname [info script]] md_tables.tcl]
 lappend auto_path [file join [file dirname [info script]] .. tcl]
 package require vulpes_decl
 
@@ -495,18 +496,10 @@ dict for {name c} $corners {
 }
 
 # --- each page
-proc cells {l} { lmap x [split [string range [string trim $l] 1 end-1] |] { string trim $x } }
 foreach page $pages {
     set lines [split [slurp $page] \n]
     # tables: first line number, head, rows {n cells}
-    set tables {}; set in 0; set n 0
-    foreach l $lines {
-        incr n
-        if {[string index $l 0] ne "|"} { set in 0; continue }
-        if {!$in} { lappend tables [list $n [cells $l] {}]; set in 1; continue }
-        if {[regexp {^\|(---\|)+$} $l]} continue
-        lset tables end 2 [concat [lindex $tables end 2] [list [list $n [cells $l]]]]
-    }
+    set tables [md::tables $lines]
     proc table_after {pat} {
         upvar lines lines tables tables
         set i [lsearch -glob $lines $pat]

@@ -20,7 +20,7 @@ proc slurp {f {binary 0}} {
     if {$binary} { fconfigure $fh -translation binary } else { fconfigure $fh -encoding utf-8 }
     set t [read $fh]; close $fh; return $t
 }
-proc cells {l} { lmap c [split [string range [string trim $l] 1 end-1] |] { string trim $c } }
+source [file join [file dirname [info script]] md_tables.tcl]
 
 if {[catch {
     set md [slurp $page]
@@ -32,15 +32,7 @@ if {[catch {
     }
 
     # the tables: {first-line-number head rows}
-    set tables {}
-    set n 0; set in 0
-    foreach l $lines {
-        incr n
-        if {[string index $l 0] ne "|"} { set in 0; continue }
-        if {!$in} { lappend tables [list $n [cells $l] {}]; set in 1; continue }
-        if {[regexp {^\|(---\|)+$} $l]} continue
-        lset tables end 2 [concat [lindex $tables end 2] [list [list $n [cells $l]]]]
-    }
+    set tables [md::tables $lines]
     foreach t $tables {
         lassign $t at head rows
         if {![llength $rows]} { bad "$page:$at: a table without rows" }

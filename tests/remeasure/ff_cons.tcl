@@ -199,9 +199,10 @@ proc rm::cons_results {dir tag corner netlist cases} {
     return $res
 }
 
-proc rm::ff_cons {dir corner netlist} {
+# The setup and hold_a cases of both data edges, bracketed by the
+# largest CLK->output reference either way
+proc rm::setup_hold_cases {corner} {
     variable refs
-    set clk [role clock]
     set top 0
     foreach v {0 1} { dict for {o r} [dict get $refs [list rise $v]] { set top [expr {max($top, [lindex $r 0])}] } }
     set cases {}
@@ -211,6 +212,13 @@ proc rm::ff_cons {dir corner netlist} {
                 lo [expr {-$top}] hi $top grow 2 build [list rm::cons_copy $corner] judge [list rm::cons_judge $corner]]
         }
     }
+    return $cases
+}
+
+proc rm::ff_cons {dir corner netlist} {
+    variable refs
+    set clk [role clock]
+    set cases [setup_hold_cases $corner]
     foreach kind {high low} key {rise fall} {
         set t 0
         dict for {o r} [dict get $refs [list $key 1]] { set t [expr {max($t, 2 * [lindex $r 0])}] }

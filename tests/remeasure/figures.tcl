@@ -108,17 +108,7 @@ proc rm::fig_ff_energy {dir corner netlist} {
 # bisected together; hold_b at each hold_a answer, bisected above it
 # where it fails there
 proc rm::fig_ff_cons {dir corner netlist} {
-    variable refs
-    set top 0
-    foreach v {0 1} { dict for {o r} [dict get $refs [list rise $v]] { set top [expr {max($top, [lindex $r 0])}] } }
-    set cases {}
-    foreach e {rise fall} {
-        foreach kind {setup hold_a} {
-            lappend cases [dict create what "$kind $e" key [list [lindex [split $kind _] 0] $e] kind $kind e $e \
-                lo [expr {-$top}] hi $top grow 2 build [list rm::cons_copy $corner] judge [list rm::cons_judge $corner]]
-        }
-    }
-    set res [cons_results $dir fcons $corner $netlist $cases]
+    set res [cons_results $dir fcons $corner $netlist [setup_hold_cases $corner]]
     set clk [role clock]
     set sum 0.0
     foreach kind {setup hold} {
